@@ -1,0 +1,61 @@
+# dapsize: the front door. `make` is the main job, `make test` passes the tests.
+# Needs on PATH: ngspice, klayout, magic, netgen, signoff; the IHP SG13G2 kit
+# under $(PDK_ROOT)/ihp-sg13g2.
+
+PYTHON    ?= python3
+VENV      := .venv
+PY        := $(VENV)/bin/python
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2)
+endif
+ifeq ($(wildcard $(PDK_ROOT)/ihp-sg13g2/libs.tech),)
+$(error no IHP SG13G2 kit at $(PDK_ROOT)/ihp-sg13g2 (PDK_ROOT=$(PDK_ROOT)))
+endif
+export PDK_ROOT
+export PDK := ihp-sg13g2
+
+CELLS     := qvco_core ilfd_core
+SIZING    := $(foreach c,$(CELLS),cells/$(c)/sizing.json)
+NETLISTS  := $(foreach c,$(CELLS),cells/$(c)/$(c).spice)
+TEMPLATES := $(wildcard dapsize/templates/*.j2)
+GDS       := build/gds/qvco_core.gds
+
+.PHONY: all venv netlist gds table test signoff clean
+
+all: netlist gds table
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install -q --upgrade pip
+	$(PY) -m pip install -q -e '.[test]'
+	touch $@
+
+venv: $(VENV)/.installed
+
+# Rendered schematics (committed; signoff's [[rebuilt]] keeps them equal to the sources).
+netlist: $(VENV)/.installed
+	$(PY) -m dapsize netlist
+
+$(GDS): $(VENV)/.installed cells/qvco_core/sizing.json $(wildcard dapsize/layout/*.py) $(wildcard tech/sg13g2/*)
+	$(PY) -m dapsize.layout qvco_core
+
+gds: $(GDS)
+
+table: $(VENV)/.installed
+	$(PY) -m dapsize table
+
+build/netlist/.rendered: $(VENV)/.installed $(SIZING) $(TEMPLATES) dapsize/netlist.py dapsize/sizing.py
+	$(PY) -m dapsize netlist --out build/netlist
+	touch $@
+
+# The tests never re-size and never rewrite a committed file: the netlists are
+# rendered into build/netlist/, and signoff holds the committed ones equal to them.
+test: build/netlist/.rendered gds
+	$(PY) -m pytest -q
+	signoff run signoff/ilfd.toml
+
+signoff: build/netlist/.rendered gds
+	signoff run signoff/ilfd.toml
+
+clean:
+	rm -rf build

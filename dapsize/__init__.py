@@ -1,0 +1,3 @@
+"""dapsize: sizing, drawing and proof of injection-locked frequency dividers on IHP SG13G2."""
+
+__version__ = "0.1.0"

@@ -1,0 +1,76 @@
+"""The dapsize command: `dapsize netlist`, `dapsize table`."""
+
+from __future__ import annotations
+
+import argparse
+import sys
+from pathlib import Path
+
+from . import netlist, sizing
+
+# Instances of each device group, with the reference paper's names.
+INSTANCES = {
+    "core": "M1 M2 M3 M4",
+    "coupling": "M5 M6 M7 M8",
+    "tail": "M9",
+    "mirror": "M10",
+    "varactor": "Mv1 Mv2 Mv3 Mv4",
+    "bias_r": "R1",
+    "bias_c": "C1 (bias)",
+    "tank_l": "L1 L2 L3 L4",
+    "tank_c": "Cf1 Cf2 Cf3 Cf4",
+    "match_l": "L5",
+    "match_c": "C1 (match)",
+}
+
+
+def table(root: Path = netlist.ROOT) -> str:
+    """The sizing table of both cells, one row per device group."""
+    core = sizing.load(root / "cells/qvco_core/sizing.json")
+    ilfd = sizing.load(root / "cells/ilfd_core/sizing.json")
+    head = f"{'group':<10} {'instances':<16} {'device':<13} {'W/um':>7} {'L/um':>6} {'ng':>3} {'Wf/um':>6}  other"
+    rows = [head, "-" * len(head)]
+    for sz in (core, ilfd):
+        for group, val in sz.items():
+            if not isinstance(val, dict) or "model" not in val:
+                continue
+            w = val.get("w_um", "")
+            length = val.get("l_um", "")
+            ng = val.get("ng", "")
+            wf = f"{netlist.finger_um(val):.3f}" if ng else ""
+            other = ""
+            if "d_um" in val:
+                other = f"d={val['d_um']}u s={val['s_um']}u nr_r={val['nr_r']}"
+            rows.append(f"{group:<10} {INSTANCES[group]:<16} {val['model']:<13} {w:>7} {length:>6} {ng:>3} {wf:>6}  {other}")
+    nd, pd = netlist.dummies(core)
+    rows.append(f"dummies: {len(nd)} NMOS of {nd[0]['w_um'] if nd else '-'} um, "
+                f"{len(pd)} PMOS of {pd[0]['w_um'] if pd else '-'} um (one finger, both row ends)")
+    rows.append(f"IBIAS: {ilfd['ibias_ua']:g} uA into M10")
+    return "\n".join(rows)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="dapsize", description=__doc__)
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    nl = sub.add_parser("netlist", help="render cells/*/NAME.spice from their sizing files")
+    nl.add_argument("--out", help="write into this folder instead of cells/NAME/")
+    sub.add_parser("table", help="print the sizing table")
+    args = ap.parse_args(argv)
+    try:
+        if args.cmd == "netlist":
+            for path in netlist.write_all(out_dir=args.out):
+                try:
+                    path = path.resolve().relative_to(netlist.ROOT)
+                except ValueError:
+                    pass
+                print(f"wrote {path}")
+        elif args.cmd == "table":
+            print(table())
+    except sizing.SizingError as err:
+        print(f"dapsize: {err}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

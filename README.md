@@ -1,0 +1,51 @@
+# dapsize
+
+dapsize sizes, draws and proves injection-locked frequency dividers and their
+tuning support on the IHP SG13G2 open kit (1.2 V CMOS). Its objective is the
+least core area that meets the specification (`signoff/ilfd.limits.toml`) at
+every corner and in Monte Carlo, clean in DRC and LVS, and still working after
+extraction. The reference block is the direct divide-by-4 ILFD with quadrature
+outputs of *A Q-band Direct Divide-by-4 Injection-Locked Frequency Divider with
+Quadrature Outputs* (Sections II and III): two LC VCOs coupled in quadrature,
+their sources joined at node A, the tail M9, the L5/C1 input match into node A,
+and PMOS varactors.
+
+## The two commands
+
+    make        # the main job: renders the netlists, draws the GDS, prints the sizing table
+    make test   # the tests: pytest, then `signoff run signoff/ilfd.toml`
+
+Both set up everything they need on a fresh machine: `make` creates `.venv`
+and installs the package (`pyproject.toml`) into it. Later steps add the
+predictor and the optimizer to `make`. `make test` never re-sizes: it uses the
+committed sizing files.
+
+Other targets: `make netlist` (re-render `cells/*/NAME.spice` after a sizing
+change), `make gds` (`build/gds/qvco_core.gds`), `make table`.
+
+## What must be on the machine
+
+- ngspice (45 or later), KLayout (0.30), Magic (8.3) and netgen (1.5) on PATH;
+- the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (PDK_ROOT must be set);
+- Python 3.11 with venv;
+- `signoff`, the sign-off command, which this project needs and does not
+  ship. Only a last line `SIGNOFF PASS` from `signoff run signoff/ilfd.toml`
+  is signed off; `SIGNOFF OPEN` means that everything that failed is an open
+  item of `signoff/pending`, printed by CI.
+
+## Layout of the repository
+
+    cells/NAME/       sizing.json and the rendered schematic NAME.spice of each cell
+    dapsize/          the package: sizing files, netlists (Jinja2), layout generator
+    dapsize/templates Jinja2 sources of the cell netlists
+    tech/sg13g2/      laygo2 grids and templates of the kit's devices
+    models/           spiral.lib, the SPICE model of the kit's spirals
+    benches/          ngspice decks
+    signoff/          ilfd.toml (configuration), ilfd.limits.toml (the locked
+                      specification), pending (the open items)
+    tests/            pytest
+    docs/             first sizing, budget, the review table
+
+The plan of the project is *dapsize — design plan*; its design review is
+*Design review of the dapsize plan*. The state of each review finding is in
+`docs/review.md`.
