@@ -20,7 +20,7 @@ NETLISTS  := $(foreach c,$(CELLS),cells/$(c)/$(c).spice)
 TEMPLATES := $(wildcard dapsize/templates/*.j2)
 GDS       := build/gds/qvco_core.gds
 
-.PHONY: all venv netlist gds table test signoff clean
+.PHONY: all venv netlist gds table test signoff budget clean
 
 all: netlist gds table
 
@@ -56,6 +56,25 @@ test: build/netlist/.rendered gds
 
 signoff: build/netlist/.rendered gds
 	signoff run signoff/ilfd.toml
+
+# Cost per simulated ns (Simulation budget): one 30 ns transient of qvco_core
+# with its tank, on signoff's extraction and on the schematic, one ngspice
+# thread each, run one after the other in build/budget/.
+build/extracted/qvco_core.spice: $(GDS) cells/qvco_core/qvco_core.spice
+	signoff extract signoff/ilfd.toml qvco_core
+
+budget: build/netlist/.rendered build/extracted/qvco_core.spice
+	rm -rf build/budget && mkdir -p build/budget
+	{ cat $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit; \
+	  echo 'setcs sourcepath = ( $$sourcepath $(CURDIR) )'; } > build/budget/.spiceinit
+	for view in schematic extracted; do \
+	  start=$$(date +%s.%N); \
+	  ( cd build/budget && OMP_NUM_THREADS=1 ngspice -b $(CURDIR)/benches/budget_$$view.sp > $$view.log 2>&1 ) || \
+	    { echo "budget: ngspice failed on benches/budget_$$view.sp, see build/budget/$$view.log" >&2; exit 1; }; \
+	  end=$$(date +%s.%N); \
+	  grep -E '^(f0_ghz|swing_[iq]_v) *=|Transient analysis time|Transient timepoints' build/budget/$$view.log | sed "s/^/$$view: /"; \
+	  echo "$$view: wall seconds = $$(echo "$$end - $$start" | bc)"; \
+	done
 
 clean:
 	rm -rf build

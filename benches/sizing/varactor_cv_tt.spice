@@ -1,0 +1,6 @@
+* varactor_cv_tt: small-signal C of one tank varactor against VTUNE at tt (see varactor_cv.cir)
+* Run from a folder under build/sizing/ holding the kit's .spiceinit, with PDK=ihp-sg13g2:
+*   ngspice -b ../../../benches/sizing/varactor_cv_tt.spice
+.lib cornerMOSlv.lib mos_tt
+.include varactor_cv.cir
+.end
