@@ -18,3 +18,23 @@ design plan*, Section 11) that will. Open items stand in `signoff/pending`.
 | DR-10 | bench totals do not fit CI | measured: the extracted and schematic cost per simulated ns of `qvco_core` with its tank, in *Simulation budget* (`docs/budget.md`) |
 | DR-11 | the phase-noise bench cannot finish | open: the pn bench (step 8) |
 | DR-12 | issues too large | the order of work in nine steps; this is step 1 |
+
+## Second review of the plan
+
+Five cases found by reading the plan and the specification (a second review,
+filed as an issue). Each was run where a short schematic run of one block
+could show it; the decks are under `benches/review/`, run from
+`build/review/run` (holding the kit's `.spiceinit`, PDK=ihp-sg13g2) as
+`ngspice -b ../../../benches/review/DECK.spice`, on the first hand sizing.
+`ilfd_core_study.cir` there is a bench-only copy of the rendered ilfd_core
+with three study settings (route L, the spirals' cox, plain capacitors); at
+its defaults it gives the same f0 as ilfd_core (`copy_check_f0_pct = 0` in
+`route_l_tt`).
+
+| id | case | run and result | state |
+|---|---|---|---|
+| SR-1 | lead and route inductance is missing from the extracted netlist | `route_l_tt`: 31 pH of route (the first sizing's assumption; the PCell leads are in the spiral model) moves f0 at tt, VTUNE 0.6 V from 11.931 to 11.508 GHz, -3.55 % (formula: -3.80 %) | holds; not built yet: the rule stands in the `scope:layout:extraction` row (self and mutual inductance of leads, routes, VDD returns and the RFIN to node A line in the extracted netlist) |
+| SR-2 | a second quadrature mode can ship | `quad_start_tt`, `quad_start_ff`: started in each sequence by phased kicks (72 fC), 60 ns; from the Q-leading start the core settles to the designed Q-lagging sequence within 5 to 10 ns at tt (VTUNE 0 and 1.2 V) and ff (VTUNE 0), with the same f0 and swing; at ff, VTUNE 1.2 V neither start reaches quadrature (phase 347 and 192 deg), the loss of quadrature that *First hand sizing* reports | a second stable mode was not seen; the rule (start from both sequences at each corner and both VTUNE ends) stands in the `scope:proof:corners` row for the free bench, and the loss at ff in the `phase_error_centre` and `scope:model:quadrature` rows |
+| SR-3 | lock edges are extrapolated | nothing to run: the lock bench is not built | not built yet: the rule (an edge is the outermost proven-locked static run; that run counts in phase error and imbalance) stands in the lock-edge, range, phase-error and imbalance rows |
+| SR-4 | cox=0 drops the spiral's capacitance corner and substrate loss | `cox_plain_tt`, `cox_plain_ss`: cox=0 with the model's own oxide C (2.9 fF per end at tt, 3.6 fF at ss) straight to VSS against cox=1: f0 -0.13 % (tt) and -0.11 % (ss), swing +0.1 and +0.4 mV; the model's substrate branch is about 73 kohm in parallel at 11 GHz, far from the case's 600 ohm | not shown with the present model; Magic's capacitance of a drawn spiral, which may be much larger than the model's, comes with step 2, so the rule (scale by `spiral_cscale`, return through the substrate network) stands in the `scope:layout:extraction` row |
+| SR-5 | buffer_offset, imbalance and phase error are signed with only a maximum | nothing to run: the tune and quad benches are not built | not built yet: the rule (magnitudes taken after the signed error; df_mhz the worst of sinking and sourcing loads; a negative case just past each limit in the tests) stands in the buffer_offset, phase-error and imbalance rows |
