@@ -1,0 +1,594 @@
+"""Layout generator of qvco_core: the transistor core of the divide-by-4 ILFD.
+
+Floorplan (architecture.md, Section 5), from top to bottom, mirror-symmetric
+about the vertical axis x = 0 through node A:
+
+    NWell tie (VTUNE) ......................................... ntap1 strip
+    varactor row:   XMDP1 MV2 MV1 | MV3 MV4 XMDP2               pmos, one NWell
+    varactor gate tracks (Metal3), one pair per half
+    drain tracks (Metal3), one pair per half
+    NMOS row:       XMDN1 M6 M5 M2 M1 | M3 M4 M7 M8 XMDN2       nmos
+    gate tracks (Metal3) across the row;  substrate tie strip (ptap1, VSS)
+    bias row:       M10 M9 (M9 on the axis)
+    R1 (rppd);  ptap1 columns (VSS) at both ends of the rows
+
+C1 (cmim) is centred on the axis, either below the core ('below': under the
+bias row, its top kept clear of the pads) or over the whole core ('over': the
+MIM on Metal5/TopMetal1 above the devices, its bottom plate on VSS; the pads
+then stand beside it). Both are drawn and the one of least area is kept.
+
+VCO-I (M1, M2, M5, M6, MV1, MV2) is drawn in the left half, VCO-Q in the
+right half as its mirror image (each Q device is its I partner's PCell turned
+MY about the axis), so the device boxes are exact mirrors on the 1 nm grid.
+Metal2 runs vertically (stubs from each device to its track, node A down the
+axis), Metal3 horizontally (tracks), Metal4 vertically (one line per output
+that joins its drain, varactor-gate and gate tracks, mirrored I <-> Q), and
+each output and node A rises to TopMetal1 pads that carry their labels.
+
+Every size comes from cells/qvco_core/sizing.json; every length from the
+technology (tech/sg13g2/sg13g2.yaml: rules and style) or from the kit's PCells
+as drawn. Nothing here is a design number.
+"""
+
+from __future__ import annotations
+
+import math
+
+from .. import netlist
+from .canvas import Box, Canvas, span
+from .tech import LayoutError
+
+PORTS = ["VSS", "A", "VTUNE", "IBIAS", "IP", "IM", "QP", "QM"]
+# Devices of each VCO, and the mirror map VCO-I -> VCO-Q (the plan, Section 5).
+VCO_I = ["M1", "M2", "M5", "M6", "MV1", "MV2"]
+VCO_Q = ["M3", "M4", "M7", "M8", "MV3", "MV4"]
+MIRROR = dict(zip(VCO_I, VCO_Q))
+# Terminals (drain, gate) of the NMOS and the varactors' gates, as in the schematic.
+NMOS_NETS = {"M1": ("IP", "IM"), "M2": ("IM", "IP"), "M5": ("IP", "QP"), "M6": ("IM", "QM"),
+             "M3": ("QP", "QM"), "M4": ("QM", "QP"), "M7": ("QP", "IM"), "M8": ("QM", "IP")}
+VARACTOR_GATE = {"MV1": "IP", "MV2": "IM", "MV3": "QP", "MV4": "QM"}
+# Left half from the axis outward; the right half is its mirror.
+NMOS_ORDER = ["M1", "M2", "M5", "M6"]
+PMOS_ORDER = ["MV1", "MV2"]
+# Gate tracks below the NMOS row, from the row down; each output's mirror partner is next to it.
+GATE_TRACKS = ["IP", "QP", "IM", "QM"]
+# Per half: drain tracks (nearest the NMOS first) and varactor gate tracks (nearest the NMOS first).
+HALF_NETS = {"left": ("IP", "IM"), "right": ("QP", "QM")}
+OUTPUTS = ["IP", "IM", "QP", "QM"]
+
+
+def _snap_down(v, g):
+    return (v // g) * g
+
+
+def _snap_up(v, g):
+    return -((-v) // g) * g
+
+
+class QvcoCore:
+    def __init__(self, sz: dict, tech, canvas: Canvas, templates_module):
+        self.sz, self.tech, self.c, self.tm = sz, tech, canvas, templates_module
+        R, S = tech.rule, tech.style
+        self.R, self.S = R, S
+        self.mfg = tech.mfg
+        self.P = tech.routing_grids["route_m2m3"]["track"]
+        if tech.routing_grids["route_m4m3"]["track"] != self.P:
+            raise LayoutError(f"{tech.path}: the Metal3 tracks of route_m2m3 and route_m4m3 differ")
+        # Local heights of a MOS row, with the diffusion from y = 0 up (rules named beside each).
+        v1 = R("V1_a")
+        self.v1h = v1 // 2
+        self.pb_top = -R("Gat_c")                                   # the PCell's gate ends
+        self.pb_bot = self.pb_top - (R("Cnt_a") + 2 * R("Cnt_d"))   # poly bar holds a contact (Cnt.d)
+        self.cy0 = self.pb_bot + R("Cnt_d")
+        self.cy1 = self.cy0 + R("Cnt_a")
+        if -self.cy1 < R("Cnt_e"):
+            raise LayoutError("gate contacts too near the diffusion (Cnt.e)")
+        self.gb_y0 = self.cy0 - R("M1_c1")                           # Metal1 gate bar (M1.c1)
+        self.gb_y1 = self.cy1 + R("M1_c1")
+        self.gv = (self.gb_y0 + self.gb_y1) // 2                     # gate via centre
+        if -self.gb_y1 < R("M1_b"):
+            raise LayoutError("Metal1 gate bar too near the stripes (M1.b)")
+        self.gpad_top = self.gv + self.v1h + R("Vn_c1")             # Metal2 over the gate via
+        self.gpad_bot = self.gv - self.v1h - R("Vn_c1")
+        # source strap (Metal2 across the row, Via1 on each source stripe)
+        self.sv0 = _snap_up(max(R("V1_c1"), self.gpad_top + R("Mn_e") + R("Vn_c1")), self.mfg)
+        self.strap = (self.sv0 - R("Vn_c1"), self.sv0 + v1 + R("Vn_c1"))
+        self.strap_m1_top = self.sv0 + v1 + R("V1_c1")
+
+    def um(self, nm: int) -> float:
+        return nm * self.tech.unit_um
+
+    # ------------------------------------------------------------------ sizes
+    def variants(self):
+        sz, tm = self.sz, self.tm
+        nd, pd = netlist.dummies(sz)
+        v = {}
+        for role in ("core", "coupling", "tail", "mirror"):
+            g = sz[role]
+            v[role] = ("nmos", tm.pcell_params("nmos", w=g["w_um"], l=g["l_um"], ng=g["ng"]))
+        g = sz["varactor"]
+        v["varactor"] = ("pmos", tm.pcell_params("pmos", w=g["w_um"], l=g["l_um"], ng=g["ng"]))
+        trap = self.tech.data["kit"]["mos_finger_contacts"]
+        for role in ("core", "coupling", "tail", "mirror", "varactor"):
+            finger = self.tech.nm(sz[role]["w_um"] / sz[role]["ng"])
+            if finger < self.tech.nm(trap["min_um"]) and finger % self.tech.nm(trap["grid_um"]):
+                raise LayoutError(f"{role}: a finger of {self.um(finger):g} um (w_um / ng) is under "
+                                  f"{trap['min_um']} um and no multiple of {trap['grid_um']} um, which the kit's "
+                                  "PCell draws without contacts")
+        self.n_dummies = len(nd) // 2
+        self.p_dummies = len(pd) // 2
+        if nd:
+            v["dummy_n"] = ("nmos", tm.pcell_params("nmos", w=float(nd[0]["w_um"]), l=nd[0]["l_um"], ng=nd[0]["ng"]))
+        if pd:
+            v["dummy_p"] = ("pmos", tm.pcell_params("pmos", w=float(pd[0]["w_um"]), l=pd[0]["l_um"], ng=pd[0]["ng"]))
+        g = sz["bias_r"]
+        v["bias_r"] = ("rppd", tm.pcell_params("rppd", w=g["w_um"], l=g["l_um"], b=0))
+        g = sz["bias_c"]
+        v["bias_c"] = ("cmim", tm.pcell_params("cmim", w=g["w_um"], l=g["l_um"]))
+        self.v = v
+        return list(v.values())
+
+    def finger_nm(self, role):
+        cell, params = self.v[role]
+        return self.tech.nm(float(params["w"].rstrip("u")) / int(params["ng"]))
+
+    # ------------------------------------------------------------------ MOS helpers
+    def place_row(self, order_left, roles, y, dummies, dummy_role, prefix_dummy):
+        """Place a mirrored row; returns {name: Device}. order_left runs from the axis outward."""
+        c, gap = self.c, self.S["device_gap"]
+        names_left = list(order_left) + [f"{prefix_dummy}{i + 1}" for i in range(dummies)]
+        names_right = [MIRROR.get(n, None) for n in order_left] + [f"{prefix_dummy}{dummies + i + 1}" for i in range(dummies)]
+        # diffusion widths (local)
+        def act_local(role):
+            cell, params = self.v[role]
+            geom = c.geometry(cell, params)
+            acts = [b for lay, b in geom["shapes"] if tuple(lay) == self.tech.layer("Activ")]
+            return max(acts, key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+        half_gap = self.axis_half_gap(order_left, roles, act_local)
+        x = -half_gap
+        placed = {}
+        for nl, nr in zip(names_left, names_right):
+            role = roles.get(nl, dummy_role)
+            a = act_local(role)
+            x0 = x - (a[2] - a[0])
+            ox = x0 - a[0]
+            oy = y - a[1]
+            cell, params = self.v[role]
+            placed[nl] = c.device(nl, cell, params, (ox, oy), "R0")
+            placed[nr] = c.device(nr, cell, params, (-ox, oy), "MY")
+            x = x0 - gap
+        return placed
+
+    def axis_half_gap(self, order_left, roles, act_local):
+        """Half the diffusion gap at the axis: room for node A's Metal2 line beside the first gate stubs."""
+        S, R = self.S, self.R
+        half = _snap_up(S["device_gap"] // 2, self.mfg)
+        a = act_local(roles[order_left[0]])
+        centre_from_edge = (a[2] - a[0]) // 2
+        need = S["node_a_width"] // 2 + R("Mn_e") + S["stub_width"] // 2 - centre_from_edge
+        return max(half, _snap_up(need, self.mfg))
+
+    def gate_bar(self, dev, via_x=None, net_via=True):
+        """Poly bar under the fingers with one contact per finger, its Metal1 bar, and a Via1 at via_x."""
+        c, R = self.c, self.R
+        y0 = dev.pin("ACT").y0
+        gates = [b for _, b in dev.pins("G")]
+        half = (R("Cnt_a") + 2 * R("Cnt_d")) // 2
+        centres = [_snap_down(g.cx, self.mfg) for g in gates]
+        pb = Box(min(min(g.x0 for g in gates), centres[0] - half), y0 + self.pb_bot,
+                 max(max(g.x1 for g in gates), centres[-1] + half), y0 + self.pb_top)
+        c.rect("GatPoly", pb)
+        for x in centres:
+            c.rect("Cont", Box(x - R("Cnt_a") // 2, y0 + self.cy0, x - R("Cnt_a") // 2 + R("Cnt_a"), y0 + self.cy1))
+        gb = Box(centres[0] - R("Cnt_a") // 2 - R("M1_c1"), y0 + self.gb_y0,
+                 centres[-1] - R("Cnt_a") // 2 + R("Cnt_a") + R("M1_c1"), y0 + self.gb_y1)
+        if via_x is None:
+            via_x = _snap_down(gb.cx, self.mfg)
+        if net_via:
+            reach = self.v1h + R("V1_c1")
+            gb = gb.union(Box(via_x - reach, gb.y0, via_x + reach, gb.y1))
+            c.via("Via1", via_x, y0 + self.gv, bdir="h", tdir="v")
+        # the bar alone meets the Metal1 area rule (M1.d)
+        length = _snap_up(math.ceil(R("M1_d") / gb.h), 2 * self.mfg)
+        if gb.w < length:
+            cx = _snap_down(gb.cx, self.mfg)
+            gb = Box(cx - length // 2, gb.y0, cx + length // 2, gb.y1)
+        c.rect("Metal1", gb)
+        return gb, via_x
+
+    def source_strap_vias(self, dev):
+        y0 = dev.pin("ACT").y0
+        for i, b in dev.pins("S"):
+            if b.y1 - y0 < self.strap_m1_top:
+                raise LayoutError(f"{dev.name}: a finger of {self.um(b.y1 - y0):g} um is too narrow for the source "
+                                  f"strap (needs {self.um(self.strap_m1_top):g} um)")
+            self.c.via("Via1", _snap_down(b.cx, self.mfg), y0 + self.sv0 + self.v1h)
+
+    def drain_bar(self, dev, dv0):
+        """Drain stripes up to a Via1 row at dv0 and a Metal2 bar over them; returns the bar."""
+        c, R = self.c, self.R
+        y0 = dev.pin("ACT").y0
+        ds = [b for _, b in dev.pins("D")]
+        for b in ds:
+            c.rect("Metal1", Box(b.x0, b.y0, b.x1, y0 + dv0 + 2 * self.v1h + R("V1_c1")))
+            c.via("Via1", _snap_down(b.cx, self.mfg), y0 + dv0 + self.v1h)
+        xs = [_snap_down(b.cx, self.mfg) for b in ds]
+        bar = Box(min(xs) - self.v1h - R("Vn_c"), y0 + dv0 - R("Vn_c1"),
+                  max(xs) + self.v1h + R("Vn_c"), y0 + dv0 + 2 * self.v1h + R("Vn_c1"))
+        # the bar alone meets the Metal2 area rule (Mn.d)
+        length = max(bar.w, _snap_up(math.ceil(R("Mn_d") / bar.h), 2 * self.mfg))
+        cx = _snap_down(bar.cx, self.mfg)
+        bar = Box(min(bar.x0, cx - length // 2), bar.y0, max(bar.x1, cx + length // 2), bar.y1)
+        c.rect("Metal2", bar)
+        return bar
+
+    def stub(self, x, y_from, y_to, layer="Metal2"):
+        w = self.S["stub_width"]
+        lo, hi = min(y_from, y_to), max(y_from, y_to)
+        return self.c.rect(layer, Box(x - w // 2, lo, x - w // 2 + w, hi))
+
+    def tie_rect(self, dev, top):
+        """Metal1 over a dummy, from its gate bar up to `top`: every terminal on one net."""
+        y0 = dev.pin("ACT").y0
+        stripes = [b for _, b in dev.pins("S")] + [b for _, b in dev.pins("D")]
+        return self.c.rect("Metal1", Box(min(b.x0 for b in stripes), y0 + self.gb_y0, max(b.x1 for b in stripes), top))
+
+    # ------------------------------------------------------------------ the cell
+    def build(self, floorplan="below"):
+        """Draw the cell. floorplan: 'below' puts C1 under the core, 'over' puts it over the core."""
+        c, R, S, P, mfg = self.c, self.R, self.S, self.P, self.mfg
+        vend = R("Vn_c1")
+        self.variants()
+        c.geometry.prefetch(list(self.v.values()))
+
+        # ---------------- pads (TopMetal1): node A's on the axis, or a pair beside C1 when C1 lies over the core
+        pad = S["pad_size"]
+        pitch = pad + R("TM1_b")
+        m5pad = R("TV1_a") + 2 * R("TV1_c")
+        mim_cell = self.mim_shapes()
+        if floorplan == "below":
+            xa = 0
+        else:
+            mx, mim, tpl, bpl = mim_cell
+            xa = _snap_up(max(mx + tpl[2] + R("TM1_b") + pad // 2, mx + mim[2] + R("Mim_e") + pad // 2,
+                              mx + bpl[2] + R("Mn_e") + m5pad // 2), mfg)
+
+        # ---------------- NMOS row
+        roles = {"M1": "core", "M2": "core", "M5": "coupling", "M6": "coupling"}
+        roles.update({MIRROR[k]: v for k, v in roles.items()})
+        H = max(self.finger_nm("core"), self.finger_nm("coupling"), self.finger_nm("dummy_n") if "dummy_n" in self.v else 0)
+        dv0 = max(H + R("V1_c1"), self.strap[1] + R("Mn_e") + vend)
+        dv0 = _snap_up(dv0, mfg)
+        d1_local = dv0 + self.v1h
+        yN = _snap_up(d1_local, P) - d1_local
+        nm = self.place_row(NMOS_ORDER, roles, yN, self.n_dummies, "dummy_n", "XMDN")
+        active_n = [n for n in nm if not n.startswith("XMDN")]
+        dummies_n = [n for n in nm if n.startswith("XMDN")]
+        d1 = yN + d1_local
+        d_tr = {"left": {"IP": d1, "IM": d1 + P}, "right": {"QP": d1, "QM": d1 + P}}
+        p1 = d1 + 2 * P
+        p_tr = {"left": {"IP": p1, "IM": p1 + P}, "right": {"QP": p1, "QM": p1 + P}}
+        if P - 2 * (self.v1h + vend) < R("Mn_b"):
+            raise LayoutError("track pitch too small for stubs from both sides (Mn.b)")
+        g1 = _snap_down(yN + self.gv - P, P)
+        g_tr = {net: g1 - i * P for i, net in enumerate(GATE_TRACKS)}
+
+        stubs_x = {}   # net -> list of x of stubs, for track extents
+        def add_x(net, x):
+            stubs_x.setdefault(net, []).append(x)
+
+        for name in active_n:
+            dev = nm[name]
+            drain_net, gate_net = NMOS_NETS[name]
+            half = "left" if name in VCO_I else "right"
+            gb, gx = self.gate_bar(dev)
+            self.stub(gx, yN + self.gpad_top, g_tr[gate_net] - self.v1h - vend)
+            c.grid_via("route_m2m3", gx, g_tr[gate_net])
+            add_x(("g", gate_net), gx)
+            self.source_strap_vias(dev)
+            bar = self.drain_bar(dev, dv0)
+            bx = _snap_down(bar.cx, mfg)
+            yd = d_tr[half][drain_net]
+            if yd != d1:
+                self.stub(bx, bar.y0, yd + self.v1h + vend)
+            c.grid_via("route_m2m3", bx, yd)
+            add_x(("d", drain_net), bx)
+        # source strap across the active devices
+        s_pins = [b for n in active_n for _, b in nm[n].pins("S")]
+        strap = Box(min(b.cx for b in s_pins) - self.v1h - R("Vn_c1"), yN + self.strap[0],
+                    max(b.cx for b in s_pins) + self.v1h + R("Vn_c1"), yN + self.strap[1])
+        reach = xa + self.v1h + R("Vn_c1")          # out to node A's pads
+        strap = Box(min(_snap_down(strap.x0, mfg), -reach), strap.y0, max(_snap_up(strap.x1, mfg), reach), strap.y1)
+        c.rect("Metal2", strap)
+        # dummies: every terminal on VSS through Metal1
+        core_dummy_m1 = []
+        for name in dummies_n:
+            dev = nm[name]
+            self.gate_bar(dev, net_via=False)
+            core_dummy_m1.append(self.tie_rect(dev, dev.pin("ACT").y1))
+        top_nmos = max(nm[n].pin("ACT").y1 for n in nm)
+
+        # ---------------- varactor row
+        Hp = max(self.finger_nm("varactor"), self.finger_nm("dummy_p") if "dummy_p" in self.v else 0)
+        yP = p1 + P + P - self.gv
+        proles = {"MV1": "varactor", "MV2": "varactor", "MV3": "varactor", "MV4": "varactor"}
+        pm = self.place_row(PMOS_ORDER, proles, yP, self.p_dummies, "dummy_p", "XMDP")
+        for name in PMOS_ORDER + [MIRROR[n] for n in PMOS_ORDER]:
+            dev = pm[name]
+            half = "left" if name in VCO_I else "right"
+            net = VARACTOR_GATE[name]
+            gb, gx = self.gate_bar(dev)
+            self.stub(gx, yP + self.gpad_bot, p_tr[half][net] - self.v1h - vend)
+            c.grid_via("route_m2m3", gx, p_tr[half][net])
+            add_x(("p", net), gx)
+        # the NWell tie strip above the row, and every stripe up to it
+        psd_top = max(b.y1 for n in pm for b in pm[n].shapes("pSD"))
+        p_act = span(pm[n].pin("ACT") for n in pm)
+        tap_y0 = _snap_up(max(psd_top, yP + Hp) + S["tap_gap"], mfg)
+        ntap = self.tm.pcell_params("ntap1", w=self.um(p_act.w), l=self.um(S["ntap_width"]))
+        ntap_geom = c.geometry("ntap1", ntap)
+        nt_act = [b for lay, b in ntap_geom["shapes"] if tuple(lay) == self.tech.layer("Activ")][0]
+        ntap_dev = c.device("TAPN1", "ntap1", ntap, (p_act.x0 - nt_act[0], tap_y0 - nt_act[1]))
+        rail = ntap_dev.pin("TIE")
+        for name in pm:
+            dev = pm[name]
+            if name.startswith("XMDP"):
+                self.gate_bar(dev, net_via=False)
+                self.tie_rect(dev, rail.cy)
+            else:
+                for _, b in dev.pins("S") + dev.pins("D"):
+                    c.rect("Metal1", Box(b.x0, b.y0, b.x1, rail.cy))
+        nwell = span([b for n in pm for b in pm[n].shapes("NWell")] + ntap_dev.shapes("NWell"))
+        c.rect("NWell", nwell)
+        xl_, yl_ = _snap_down(rail.cx, mfg), _snap_down(rail.cy, mfg)
+        c.label("Metal1", xl_, yl_, "VTUNE", Box(xl_ - R("M1_a"), rail.y0, xl_ + R("M1_a"), rail.y1))
+
+        # ---------------- output lines (Metal4) and pads (TopMetal1)
+        y_pad = _snap_down(yN + (self.strap[0] + self.strap[1]) // 2, mfg)
+        jx = {"IP": -(xa + pitch), "IM": -(xa + 2 * pitch), "QP": xa + pitch, "QM": xa + 2 * pitch}
+        for net in OUTPUTS:
+            half = "left" if net in HALF_NETS["left"] else "right"
+            x = jx[net]
+            top, bottom = p_tr[half][net], g_tr[net]
+            c.vline("route_m4m3", x, top, bottom, via_at=(top, d_tr[half][net], bottom))
+            add_x(("p", net), x)
+            add_x(("d", net), x)
+            add_x(("g", net), x)
+            self.pad_stack(x, y_pad, "Metal4", net)
+        # node A: from the strap up to its pad on the axis, or to a mirrored pair beside C1
+        if floorplan == "below":
+            self.pad_stack(0, y_pad, "Metal2", "A")
+        else:
+            for x in (-xa, xa):
+                self.pad_stack(x, y_pad, "Metal2", "A")
+            w = S["stub_width"]
+            c.label("Metal2", 0, y_pad, "A", Box(-w // 2, y_pad - self.v1h, w // 2, y_pad + self.v1h))
+
+        # ---------------- tracks (Metal3)
+        hw = self.tech.routing_grids["route_m2m3"]["hwidth"] // 2
+        clear = _snap_up(R("Mn_b") // 2 + hw, mfg)   # half tracks stop short of the axis
+        for kind, tracks in (("d", d_tr), ("p", p_tr)):
+            for half, nets in tracks.items():
+                for net, y in nets.items():
+                    xs = stubs_x[(kind, net)]
+                    if half == "left":
+                        c.track("route_m2m3", y, min(xs), -clear)
+                    else:
+                        c.track("route_m2m3", y, clear, max(xs))
+        for net, y in g_tr.items():
+            xs = [x for k, v in stubs_x.items() if k[0] == "g" for x in v]
+            c.track("route_m2m3", y, min(xs), max(xs))
+
+        # ---------------- bias row: M10 (diode) and M9 (tail, on the axis)
+        low_core_m2 = min(g_tr.values()) - self.v1h - vend
+        Hb = max(self.finger_nm("tail"), self.finger_nm("mirror"))
+        dvb = _snap_up(max(Hb + R("V1_c1"), self.strap[1] + R("Mn_e") + vend), mfg)
+        # substrate tie strip between the NMOS gates and the bias row
+        tap_top_m1 = yN + self.gb_y0 - R("M1_e")   # the strip is a wide line (M1.e)
+        yB_top_m2 = low_core_m2 - R("Mn_e")
+        yB = _snap_down(yB_top_m2 - (dvb + 2 * self.v1h + vend), mfg)
+        tail = self.v["tail"]
+        mirror = self.v["mirror"]
+        def act_of(cell, params):
+            g = c.geometry(cell, params)
+            return max((b for lay, b in g["shapes"] if tuple(lay) == self.tech.layer("Activ")),
+                       key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
+        at = act_of(*tail)
+        am = act_of(*mirror)
+        tail_w = at[2] - at[0]
+        x9 = _snap_down(-tail_w // 2, mfg)
+        m9 = c.device("M9", tail[0], tail[1], (x9 - at[0], yB - at[1]))
+        x10 = x9 - S["device_gap"] - (am[2] - am[0])
+        m10 = c.device("M10", mirror[0], mirror[1], (x10 - am[0], yB - am[1]))
+        # M10: drain joined to its gate by Metal1; gate via where R1's end will sit
+        gb10, gx10 = self.gate_bar(m10)
+        for _, b in m10.pins("D"):
+            c.rect("Metal1", Box(b.x0, gb10.y0, b.x1, b.y1))
+        gb10 = c.rect("Metal1", Box(min(gb10.x0, min(b.x0 for _, b in m10.pins("D"))), gb10.y0,
+                                    max(gb10.x1, max(b.x1 for _, b in m10.pins("D"))), gb10.y1))
+        self.source_strap_vias(m10)
+        self.source_strap_vias(m9)
+        bar9 = self.drain_bar(m9, dvb)
+        # node A down the axis, from the core strap to M9's drain bar
+        wa = S["node_a_width"]
+        c.rect("Metal2", Box(-wa // 2, bar9.y0, wa // 2, strap.y1))
+        # R1, turned R270 (lying along x): its left end under M10's gate via
+        r_cell, r_params = self.v["bias_r"]
+        r_geom = c.geometry(r_cell, r_params)
+        pads = sorted((b for lay, b in r_geom["shapes"] if tuple(lay) == self.tech.layer("Metal1")), key=lambda b: b[1])
+        # under R270, local (x, y) -> (y, -x)
+        left_pad = Box(pads[0][1], -pads[0][2], pads[0][3], -pads[0][0])
+        b1 = _snap_down(yB + self.gv - P, P)
+        y_r = min(b1 - P, yB + self.gb_y0 - R("M1_b") - left_pad.h // 2)
+        rx = gx10 - left_pad.cx
+        ry = _snap_down(y_r - left_pad.cy, mfg)
+        r1 = c.device("R1", r_cell, r_params, (rx, ry), "R270")
+        lp, rp = r1.pin("PLUS"), r1.pin("MINUS")
+        lp, rp = (lp, rp) if lp.cx < rp.cx else (rp, lp)
+        xl, xr = _snap_down(lp.cx, mfg), _snap_down(rp.cx, mfg)
+        c.via("Via1", xl, _snap_down(lp.cy, mfg))
+        c.via("Via1", xr, _snap_down(rp.cy, mfg))
+        # IBIAS: one Metal2 line from M10's gate via down to R1's left end
+        ib = self.stub(xl, yB + self.gpad_top, _snap_down(lp.cy, mfg) - self.v1h - vend)
+        yl = _snap_down(ib.cy, mfg)
+        c.label("Metal2", ib.cx, yl, "IBIAS", Box(ib.x0, yl - self.v1h, ib.x1, yl + self.v1h))
+        # NB: M9's gate via over R1's right end when it lies under M9's gates, else a track between
+        reach = self.v1h + R("V1_c1")
+        gates9 = [b for _, b in m9.pins("G")]
+        if min(g.x0 for g in gates9) + reach <= xr <= max(g.x1 for g in gates9) - reach:
+            gb9, gx9 = self.gate_bar(m9, via_x=xr)
+            self.stub(xr, yB + self.gpad_top, _snap_down(rp.cy, mfg) - self.v1h - vend)
+        else:
+            gb9, gx9 = self.gate_bar(m9)
+            if abs(gx9 - xr) < S["stub_width"] + R("Mn_b"):
+                raise LayoutError("R1's end and M9's gate via are too close for two Metal2 lines")
+            self.stub(gx9, yB + self.gpad_top, b1 - self.v1h - vend)
+            self.stub(xr, _snap_down(rp.cy, mfg) - self.v1h - vend, b1 + self.v1h + vend)
+            c.grid_via("route_m2m3", gx9, b1)
+        c.grid_via("route_m2m3", xr, b1)
+
+        # ---------------- VSS: ptap1 columns at both sides, a strip under the NMOS gates
+        gap = S["tap_gap"]
+        tw = S["tap_width"]
+        lefts = [nm[n].pin("ACT").x0 for n in nm] + [m10.pin("ACT").x0, r1.bbox.x0]
+        rights = [nm[n].pin("ACT").x1 for n in nm] + [m9.pin("ACT").x1, r1.bbox.x1]
+        x_left = _snap_down(min(lefts) - gap - tw, mfg)
+        x_right = _snap_up(max(rights) + gap, mfg)
+        if -x_left > x_right + tw:
+            x_right = -x_left - tw     # keep the columns symmetric about the axis
+        else:
+            x_left = -(x_right + tw)
+        col_bottom = _snap_down(r1.bbox.y0, mfg)
+        col_top = _snap_down(min(top_nmos, nwell.y0 - R("NW_c") - gap), mfg)
+        cols = []
+        for i, x in enumerate((x_left, x_right)):
+            params = self.tm.pcell_params("ptap1", w=self.um(tw), l=self.um(col_top - col_bottom))
+            g = c.geometry("ptap1", params)
+            a = [b for lay, b in g["shapes"] if tuple(lay) == self.tech.layer("Activ")][0]
+            cols.append(c.device(f"TAPP{i + 1}", "ptap1", params, (x - a[0], col_bottom - a[1])))
+        # strip between the NMOS gate bars and the bias row
+        strip_x0, strip_x1 = x_left + tw + gap, x_right - gap
+        sp = self.tm.pcell_params("ptap1", w=self.um(strip_x1 - strip_x0), l=self.um(tw))
+        g = c.geometry("ptap1", sp)
+        a = [b for lay, b in g["shapes"] if tuple(lay) == self.tech.layer("Activ")][0]
+        m1 = [b for lay, b in g["shapes"] if tuple(lay) == self.tech.layer("Metal1")]
+        inset = a[3] - max(b[3] for b in m1)
+        strip_top = _snap_down(tap_top_m1 + inset, mfg)
+        strip = c.device("TAPP3", "ptap1", sp, (strip_x0 - a[0], strip_top - a[3]))
+        st = strip.pin("TIE")
+        bias_top_m1 = yB + dvb + 2 * self.v1h + R("V1_c1")
+        if st.y0 - R("M1_e") < bias_top_m1:
+            raise LayoutError("no room for the substrate tie strip between the NMOS row and the bias row")
+        for col in cols:
+            t = col.pin("TIE")
+            c.rect("Metal1", Box(min(t.x0, st.x0), st.y0, max(t.x1, st.x1), st.y1))
+            for dm in core_dummy_m1:
+                if abs(dm.cx - t.cx) < abs(dm.cx):
+                    c.rect("Metal1", Box(min(t.x0, dm.x0), dm.y0, max(t.x1, dm.x1), dm.y1))
+        xl_, yl_ = _snap_down(st.cx, mfg), _snap_down(st.cy, mfg)
+        c.label("Metal1", xl_, yl_, "VSS", Box(xl_ - R("M1_a"), st.y0, xl_ + R("M1_a"), st.y1))
+        # bias sources: the strap runs from column to column
+        bstrap = Box(cols[0].pin("TIE").cx - self.v1h - vend, yB + self.strap[0],
+                     cols[1].pin("TIE").cx + self.v1h + vend, yB + self.strap[1])
+        c.rect("Metal2", bstrap)
+        for col in cols:
+            c.via("Via1", _snap_down(col.pin("TIE").cx, mfg), yB + self.sv0 + self.v1h)
+
+        # ---------------- C1 (cmim) on the axis: under the core's pads, or over the whole core
+        m_cell, m_params = self.v["bias_c"]
+        mx, mim, top_plate, bot_plate = mim_cell
+        if floorplan == "below":
+            pad_bottom = y_pad - pad // 2
+            top_limit = min(pad_bottom - R("TM1_b") - (top_plate[3] - mim[3]),
+                            y_pad - m5pad // 2 - R("Mn_e") - (bot_plate[3] - mim[3]))
+            my = _snap_down(top_limit - mim[3], mfg)
+        else:
+            band = c.extent
+            my = _snap_down((band.y0 + band.y1) // 2 - (bot_plate[1] + bot_plate[3]) // 2, mfg)
+        c1 = c.device("C1", m_cell, m_params, (mx, my))
+        tp, bp = c1.pin("PLUS"), c1.pin("MINUS")
+        # bottom plate: a via stack from the bias row's source strap (VSS) under it
+        y_vss = yB + (self.strap[0] + self.strap[1]) // 2
+        self.stack(0, y_vss, "Metal2", "Metal5")
+        if not (bp.y0 + m5pad // 2 <= y_vss <= bp.y1 - m5pad // 2):   # a Metal5 bar from the plate down (or up) to it
+            c.rect("Metal5", Box(-m5pad // 2, min(y_vss - m5pad // 2, bp.y1 - m5pad), m5pad // 2,
+                                 max(y_vss + m5pad // 2, bp.y0 + m5pad)))
+        # NB: TopMetal1 out of the top plate to the right, down to Metal3 at a Metal5 island
+        island = m5pad
+        xi = _snap_up(bp.x1 + S["mim_stack_gap"] + island // 2, mfg)
+        ye = min(max(b1, tp.y0 + pad // 2), tp.y1 - pad // 2)
+        ye = _snap_down(ye, mfg)
+        if floorplan != "below" and (abs(ye - y_pad) < pad + R("TM1_b") or abs(ye - y_pad) < island + R("Mn_e")):
+            raise LayoutError("C1's top-plate connection meets node A's pads")
+        c.rect("TopMetal1", Box(tp.x1 - pad, ye - pad // 2, xi + island // 2 + R("TV1_d"), ye - pad // 2 + pad))
+        c.rect("Metal5", Box(xi - island // 2, ye - island // 2, xi - island // 2 + island, ye - island // 2 + island))
+        c.via("TopVia1", xi, ye)
+        c.via("Via4", xi, ye)
+        jw = self.tech.routing_grids["route_m4m3"]["vwidth"]
+        c.rect("Metal4", Box(xi - jw // 2, min(ye, b1) - self.v1h - vend, xi - jw // 2 + jw, max(ye, b1) + self.v1h + vend))
+        c.grid_via("route_m4m3", xi, b1)
+        c.track("route_m2m3", b1, min(xr, gx9), xi)
+
+    def mim_shapes(self):
+        """C1's origin x (centred on the axis) and its MIM, top-plate and bottom-plate boxes (local)."""
+        m_cell, m_params = self.v["bias_c"]
+        g = self.c.geometry(m_cell, m_params)
+        def one(name):
+            return [b for lay, b in g["shapes"] if tuple(lay) == self.tech.layer(name)][0]
+        mim = one("MIM")
+        mx = _snap_down(-(mim[2] - mim[0]) // 2, self.mfg) - mim[0]
+        return mx, mim, one("TopMetal1"), one("Metal5")
+
+    # ------------------------------------------------------------------ via stacks
+    def pad_of(self, metal):
+        r = self.tech.metal_rules[metal]
+        side = max(r["width"], self.R("Vn_a") + 2 * self.R("Vn_c1"))
+        if "area" in r:
+            side = max(side, math.isqrt(r["area"]) + 1)
+        return _snap_up(side, 2 * self.mfg)
+
+    def stack(self, x, y, bottom, top):
+        """Vias from metal `bottom` up to metal `top` at (x, y), with a pad on each metal in between."""
+        metals = self.tech.data["metals"]
+        i0, i1 = metals.index(bottom), metals.index(top)
+        names = {(v["bottom"], v["top"]): name for name, v in self.tech.vias.items()}
+        for i in range(i0, i1):
+            self.c.via(names[(metals[i], metals[i + 1])], x, y)
+            if i + 1 < i1:
+                s = self.pad_of(metals[i + 1])
+                self.c.rect(metals[i + 1], Box(x - s // 2, y - s // 2, x + s // 2, y + s // 2))
+
+    def pad_stack(self, x, y, bottom, net):
+        """From `bottom` up to a TopMetal1 pad at (x, y) that carries the label `net` (None: no label)."""
+        R, S = self.R, self.S
+        self.stack(x, y, bottom, "Metal5")
+        m5 = R("TV1_a") + 2 * R("TV1_c")
+        self.c.rect("Metal5", Box(x - m5 // 2, y - m5 // 2, x + m5 // 2, y + m5 // 2))
+        self.c.via("TopVia1", x, y)
+        p = S["pad_size"]
+        box = self.c.rect("TopMetal1", Box(x - p // 2, y - p // 2, x - p // 2 + p, y - p // 2 + p))
+        if net:
+            self.c.label("TopMetal1", x, y, net, box)
+
+
+FLOORPLANS = ("below", "over")
+
+
+def build(sz: dict, tech, new_canvas, templates_module, floorplan: str = "auto"):
+    """Draw qvco_core in each floorplan (or the one named) and keep the one of least area: (canvas, floorplan)."""
+    if floorplan != "auto" and floorplan not in FLOORPLANS:
+        raise LayoutError(f"floorplan '{floorplan}' is none of auto, {', '.join(FLOORPLANS)}")
+    best, errors = None, []
+    for floorplan in (FLOORPLANS if floorplan == "auto" else (floorplan,)):
+        canvas = new_canvas()
+        try:
+            QvcoCore(sz, tech, canvas, templates_module).build(floorplan)
+        except LayoutError as err:
+            errors.append(f"C1 {floorplan} the core: {err}")
+            continue
+        area = canvas.extent.w * canvas.extent.h
+        if best is None or area < best[0]:
+            best = (area, canvas, floorplan)
+    if best is None:
+        raise LayoutError("qvco_core cannot be drawn for these sizes: " + "; ".join(errors))
+    return best[1], best[2]

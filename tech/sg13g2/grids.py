@@ -1,0 +1,39 @@
+"""laygo2 grids of SG13G2: one placement grid and the routing grids.
+
+The placement grid is the manufacturing grid, so a PCell placed on it and one
+mirrored about an axis on it both keep every vertex on 5 nm (rule 3.1).
+
+A routing grid pairs a vertical and a horizontal metal. Its vertical lines sit
+on the manufacturing grid (they drop onto device pins wherever the PCell puts
+them); its horizontal lines are tracks at the layer's pitch. Widths, layers and
+the via between the two come from sg13g2.yaml.
+"""
+
+from __future__ import annotations
+
+import numpy as np
+from laygo2.object.database import GridLibrary
+from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid, PlacementGrid, RoutingGrid
+
+
+def load_grids(tech, via_templates) -> GridLibrary:
+    grids = GridLibrary(name="sg13g2_grids")
+    px, py = tech.grid_pitch("placement")
+    grids.append(PlacementGrid(name="placement",
+                               vgrid=OneDimGrid(name="placement_x", scope=[0, px], elements=[0]),
+                               hgrid=OneDimGrid(name="placement_y", scope=[0, py], elements=[0])))
+    for name, g in tech.routing_grids.items():
+        vgrid = OneDimGrid(name=f"{name}_x", scope=[0, tech.mfg], elements=[0])
+        hgrid = OneDimGrid(name=f"{name}_y", scope=[0, g["track"]], elements=[0])
+        via = via_templates[g["via"]]
+        viamap = CircularMappingArray(elements=np.array([[via]]), dtype=object)
+        grids.append(RoutingGrid(
+            name=name, vgrid=vgrid, hgrid=hgrid,
+            vwidth=CircularMapping([g["vwidth"]]), hwidth=CircularMapping([g["hwidth"]]),
+            vextension=CircularMapping([g["vwidth"] // 2]), hextension=CircularMapping([g["hwidth"] // 2]),
+            vlayer=CircularMapping([[g["vlayer"], "drawing"]], dtype=object),
+            hlayer=CircularMapping([[g["hlayer"], "drawing"]], dtype=object),
+            pin_vlayer=CircularMapping([[g["vlayer"], "pin"]], dtype=object),
+            pin_hlayer=CircularMapping([[g["hlayer"], "pin"]], dtype=object),
+            viamap=viamap, primary_grid="horizontal"))
+    return grids
