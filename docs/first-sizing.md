@@ -363,9 +363,10 @@ The netlists were re-rendered with `netlist.write_all()`.
    run F).
 3. The tail-mirror resistor (`rppd`, body on VSS) prints an OSDI `vmax` warning at ss:
    its terminal sits 0.74 V above the body. This is a validity warning, not an error.
-4. The route inductance (31 pH, 3.8 % in f) is in no simulated netlist. The lead
-   decides whether benches and the extraction carry it; if they do not, the band
-   checks judge a circuit 3.8 % faster than the silicon.
+4. The route inductance (31 pH, 3.8 % in f) is in no simulated netlist. Unless the
+   benches and the extraction carry it, the band checks judge a circuit 3.8 % faster
+   than the silicon; the project's own extraction must add it (second review, case 1,
+   in the review table: 3.55 % in a run).
 
 ## 8. Runs and commands
 
