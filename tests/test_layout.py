@@ -6,28 +6,24 @@ it is built once for the session. Tests that draw need KLayout and the kit
 """
 
 import json
-import os
-import shutil
+import re
 from pathlib import Path
 
 import pytest
 
 from dapsize import layout, netlist
-from dapsize.layout import symmetry, tech
-from dapsize.layout.qvco_core import MIRROR, PORTS, VCO_I, VCO_Q
+from dapsize.layout import iq_coupling, symmetry, tech
+from dapsize.layout.qvco_core import FLOORPLANS, MIRROR, NMOS_ORDER, PORTS, VCO_I, VCO_Q
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "qvco_core.gds"
 
-needs_kit = pytest.mark.skipif(not (os.environ.get("PDK_ROOT") and shutil.which("klayout")),
-                               reason="needs KLayout and the kit under $PDK_ROOT")
 
 
 @pytest.fixture(scope="session")
 def gds():
+    # No kit or no KLayout is a failure of the test (layout.build names what is missing), never a skip.
     if not GDS.is_file():
-        if not (os.environ.get("PDK_ROOT") and shutil.which("klayout")):
-            pytest.skip("no build/gds/qvco_core.gds, and no KLayout or kit to build it")
         layout.build("qvco_core")
     return GDS
 
@@ -106,7 +102,6 @@ def test_a_missing_device_is_a_mismatch():
 
 # --- another sizing ----------------------------------------------------------
 
-@needs_kit
 def test_other_finger_counts_and_widths_draw_and_stay_mirrored(tmp_path):
     sz = json.loads((ROOT / "cells/qvco_core/sizing.json").read_text())
     sz["core"].update(w_um=8.0, ng=4)
@@ -124,9 +119,40 @@ def test_other_finger_counts_and_widths_draw_and_stay_mirrored(tmp_path):
     assert boxes["M1"][2] - boxes["M1"][0] < 3000  # 4 fingers of 2 um, not the default 40
 
 
-@needs_kit
-@pytest.mark.parametrize("floorplan", ["below", "over"])
-def test_both_floorplans_keep_the_mirror_and_the_labels(tmp_path, floorplan):
+def test_coupling_devices_sit_next_to_the_axis(gds):
+    boxes, axis = symmetry.read(gds)
+    # from the axis outward M5 M6 M1 M2 (mirror M7 M8 M3 M4): each output crosses only to a near coupling gate
+    assert NMOS_ORDER[:2] == ["M5", "M6"]
+    outward = [boxes[n][0] for n in NMOS_ORDER]
+    assert outward == sorted(outward, reverse=True)
+    assert [2 * axis - boxes[MIRROR[n]][2] for n in NMOS_ORDER] == outward
+
+
+def test_the_generator_nets_are_the_schematics():
+    # the crossing stack routes each output to the coupling gate the schematic gives it
+    from dapsize.layout.qvco_core import NMOS_NETS, VARACTOR_GATE
+
+    found = {}
+    for line in (ROOT / "cells/qvco_core/qvco_core.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].startswith("XM") and not words[0].startswith("XMD"):
+            found[words[0][1:]] = (words[1], words[2])
+    for name, (drain, gate) in NMOS_NETS.items():
+        assert found[name] == (drain, gate), f"{name}: schematic {found[name]}, generator {(drain, gate)}"
+    for name, gate in VARACTOR_GATE.items():
+        assert found[name][1] == gate
+    assert {NMOS_NETS[n][1]: n for n in ("M5", "M6", "M7", "M8")} == {"QP": "M5", "QM": "M6", "IM": "M7", "IP": "M8"}
+
+
+def test_c1_lies_below_every_transistor(gds):
+    boxes, _ = symmetry.read(gds)
+    # no plate of the bias capacitor over the core or its outputs
+    mos = [n for n in boxes if n.startswith(("M", "XMD"))]
+    assert boxes["C1"][3] < min(boxes[n][1] for n in mos)
+
+
+@pytest.mark.parametrize("floorplan", FLOORPLANS)
+def test_each_floorplan_keeps_the_mirror_and_the_labels(tmp_path, floorplan):
     out = layout.build("qvco_core", out=tmp_path / f"{floorplan}.gds", work=ROOT / "build" / "layout_work",
                        floorplan=floorplan)
     assert symmetry.check(out) == []
@@ -138,10 +164,11 @@ def test_both_floorplans_keep_the_mirror_and_the_labels(tmp_path, floorplan):
 
 # --- bad input ----------------------------------------------------------------
 
-@needs_kit
-def test_unknown_floorplan_fails_clearly():
-    with pytest.raises(layout.LayoutError, match="floorplan 'sideways'"):
-        layout.build("qvco_core", floorplan="sideways")
+@pytest.mark.parametrize("name", ["sideways", "over"])
+def test_unknown_floorplan_fails_clearly(name):
+    # 'over' (C1's ground plate over the outputs) is gone for good
+    with pytest.raises(layout.LayoutError, match=f"floorplan '{name}'"):
+        layout.build("qvco_core", floorplan=name)
 
 
 def test_unknown_kit_fails_clearly():
@@ -182,7 +209,6 @@ def test_missing_kit_folder_is_named(monkeypatch, tmp_path):
 
 # --- the technology files ----------------------------------------------------
 
-@pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="needs the kit under $PDK_ROOT")
 def test_rule_values_are_the_kits():
     t = tech.load("sg13g2")
     kit = json.loads(t.drc_rules_file.read_text())["drc_rules"]
@@ -198,3 +224,89 @@ def test_no_machine_path_in_the_layout_sources():
                 text = path.read_text()
                 for bad in (f"/{top}/" for top in ("opt", "work", "tmp")):
                     assert bad not in text, f"{path.relative_to(ROOT)} names {bad}"
+
+
+# --- I-Q coupling of an extracted netlist ------------------------------------
+
+HAND = """* qvco_core, extracted by Magic (hand-written: the figures below are worked by hand)
+.subckt qvco_core VSS A VTUNE IBIAS IP IM QP QM
+X0 IP IM A VSS sg13_lv_nmos ad=0.475p pd=2.88u as=0.475p ps=2.88u w=2.5u l=0.13u
+Cw0 IP QP 2e-15
+Cw1 QM IM 3f
+Cw2 IP QM 0.5e-15
+Cw3 QP IM 1.5fF
+Cw4 IP VSS 1e-14
+Cw5 ip qp 0.001p
+Cw6 A IM 4e-15
+Cw7 IP IP 9e-15
+Cw8 QM
++ VSS 2e-15
+.ends qvco_core
+"""
+
+
+def write(tmp_path, text, name="x.spice"):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
+def test_coupling_figures_of_a_hand_netlist(tmp_path):
+    f = iq_coupling.figures(write(tmp_path, HAND))
+    # by hand: C(IP,QP) = 2 + 1 (two capacitors, either case); a capacitor from a net to itself counts nothing
+    assert f.c_ip_qp == pytest.approx(3.0)
+    assert f.c_im_qm == pytest.approx(3.0)
+    assert f.c_ip_qm == pytest.approx(0.5)
+    assert f.c_im_qp == pytest.approx(1.5)
+    assert f.differential == pytest.approx(3.0 + 3.0 - 0.5 - 1.5)
+    assert f.mirror == pytest.approx(0.5 - 1.5)
+    # totals: IP = 3 + 0.5 + 10; IM = 3 + 1.5 + 4; QP = 3 + 1.5; QM = 3 + 0.5 + 2 (a continued line)
+    assert f.total == pytest.approx({"IP": 13.5, "IM": 8.5, "QP": 4.5, "QM": 5.5})
+
+
+@pytest.mark.parametrize("order", ["IP-QM larger", "IM-QP larger"])
+def test_unequal_couplings_keep_their_side_and_sign(tmp_path, order):
+    big, small = ("IP QM", "IM QP") if order == "IP-QM larger" else ("IM QP", "IP QM")
+    text = (".subckt qvco_core VSS A VTUNE IBIAS IP IM QP QM\n"
+            f"C1 {big} 2f\nC2 {small} 0.5f\nC3 IP QP 4f\nC4 IM QM 1f\n.ends\n")
+    f = iq_coupling.figures(write(tmp_path, text))
+    ip_qm, im_qp = (2.0, 0.5) if order == "IP-QM larger" else (0.5, 2.0)
+    assert (f.c_ip_qm, f.c_im_qp) == pytest.approx((ip_qm, im_qp))
+    assert f.mirror == pytest.approx(ip_qm - im_qp)          # signed, not abs()
+    assert f.differential == pytest.approx(4.0 + 1.0 - 2.5)
+    assert f.total["IP"] == pytest.approx(4.0 + ip_qm) and f.total["IM"] == pytest.approx(1.0 + im_qp)
+
+
+def test_spice_values_read_with_their_scale():
+    assert iq_coupling.spice_number("2.77726e-14") == pytest.approx(2.77726e-14)
+    assert iq_coupling.spice_number("27.7f") == pytest.approx(27.7e-15)
+    assert iq_coupling.spice_number("27.7fF") == pytest.approx(27.7e-15)
+    assert iq_coupling.spice_number("0.0277P") == pytest.approx(27.7e-15)
+    assert iq_coupling.spice_number("1meg") == pytest.approx(1e6)
+    with pytest.raises(ValueError):
+        iq_coupling.spice_number("f27")
+
+
+@pytest.mark.parametrize("text, why", [
+    ("", "empty"),
+    ("* only a comment\n", "empty"),
+    (".subckt qvco_core IP IM QP QM\nX0 IP IM A VSS sg13_lv_nmos w=1u l=1u\n.ends\n", "no capacitor"),
+    (".subckt qvco_core IP IM QP QM\nC1 IP QP 2e-15\nC2 IM QM twelve\n.ends\n", r"x.spice:3: 'twelve' is no number"),
+    (".subckt qvco_core IP IM QP QM\nC1 IP QP\n.ends\n", "two nodes and a value"),
+    (".subckt qvco_core IP IM QP QM\nC1 IP QP 2e-15\nC2 IP IM 1e-15\n.ends\n", "no capacitor on output.*QM"),
+])
+def test_garbled_or_empty_netlist_is_an_error_naming_the_file(tmp_path, text, why):
+    path = write(tmp_path, text)
+    with pytest.raises(iq_coupling.CouplingError, match=re.escape(str(path))) as err:
+        iq_coupling.figures(path)
+    assert err.match(why)
+
+
+def test_missing_netlist_is_an_error_and_the_cli_says_so(tmp_path, capsys):
+    path = tmp_path / "none.spice"
+    with pytest.raises(iq_coupling.CouplingError, match=re.escape(f"{path}: no such")):
+        iq_coupling.figures(path)
+    assert iq_coupling.main([str(path)]) == 1
+    assert str(path) in capsys.readouterr().err
+    assert iq_coupling.main([str(write(tmp_path, HAND))]) == 0
+    assert "differential I-Q" in capsys.readouterr().out

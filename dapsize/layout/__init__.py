@@ -25,7 +25,7 @@ def build(cell: str, kit_name: str = "sg13g2", sizing_path: Path | None = None, 
           work: Path | None = None, root: Path = ROOT, floorplan: str = "auto") -> Path:
     """Draw one cell's GDS from its sizing file; returns the GDS path.
 
-    floorplan: 'auto' (the least area of the generator's floorplans) or one of them by name.
+    floorplan: 'auto' (the generator's own) or one of its floorplans by name.
     """
     if cell not in GENERATORS:
         raise LayoutError(f"no layout generator for cell '{cell}' (known: {', '.join(sorted(GENERATORS))})")
@@ -67,7 +67,7 @@ def main(argv=None) -> int:
     ap.add_argument("--kit", default="sg13g2", help="technology folder under tech/ (default sg13g2)")
     ap.add_argument("--sizing", type=Path, help="sizing file (default cells/CELL/sizing.json)")
     ap.add_argument("--out", type=Path, help="GDS to write (default build/gds/CELL.gds)")
-    ap.add_argument("--floorplan", default="auto", help="qvco_core: below, over (C1 against the core) or auto (least area)")
+    ap.add_argument("--floorplan", default="auto", help="qvco_core: below (C1 under the bias row, clear of the outputs) or auto (the same)")
     args = ap.parse_args(argv)
     start = time.monotonic()
     try:

@@ -5,25 +5,49 @@ about the vertical axis x = 0 through node A:
 
     NWell tie (VTUNE) ......................................... ntap1 strip
     varactor row:   XMDP1 MV2 MV1 | MV3 MV4 XMDP2               pmos, one NWell
-    varactor gate tracks (Metal3), one pair per half
-    drain tracks (Metal3), one pair per half
-    NMOS row:       XMDN1 M6 M5 M2 M1 | M3 M4 M7 M8 XMDN2       nmos
-    gate tracks (Metal3) across the row;  substrate tie strip (ptap1, VSS)
-    bias row:       M10 M9 (M9 on the axis)
-    R1 (rppd);  ptap1 columns (VSS) at both ends of the rows
+    IM / QM track (Metal5), clear of the drain bars; IM / QM pads (TopMetal1)
+    IP / QP jumper (Metal4) on the drain bars; IP / QP pads (TopMetal1)
+    NMOS row:       XMDN1 M2 M1 M6 M5 | M7 M8 M3 M4 XMDN2       nmos
+    substrate tie strip (ptap1, VSS), a clearance under the gate bars
+    crossing stack (Metal3): VSS, IP, -, IM, VSS, QM, -, QP, VSS
+    bias row:       M10 M9 (M9 on the axis, node A's pad on its drain)
+    R1 (rppd);  C1 (cmim) below it all;  ptap1 columns (VSS) at both row ends
 
-C1 (cmim) is centred on the axis, either below the core ('below': under the
-bias row, its top kept clear of the pads) or over the whole core ('over': the
-MIM on Metal5/TopMetal1 above the devices, its bottom plate on VSS; the pads
-then stand beside it). Both are drawn and the one of least area is kept.
+The coupling devices sit next to the axis (M5 M6 | M7 M8), so an output crosses
+the axis only to reach the coupling gate of the other VCO that it drives, which
+is near: IP drives M8, IM drives M7, QP drives M5 and QM drives M6. Each output
+drops on Metal4 from its drain bar (IP, QP) or track (IM, QM) through the NMOS
+row, runs on its own level of the crossing stack to that gate and rises to it
+on Metal2. The I levels and the Q levels are parted by grounded (VSS) Metal3
+shields, one more over the row side and one under the stack, tied together by
+a grounded Metal4 line on the axis between IP's and QP's drops; every drop and
+every gate stub runs the whole height of the stack, so each I output crosses
+each Q output the same number of times and the four I-Q capacitances are equal.
+The four crossing tracks have one length: the tracks to the nearer taps (M5's
+and M7's, nearer by the gap between the coupling devices) run on past their
+drops by the difference.
+
+The cross-coupled pairs close at the M1/M2 boundary: IP's jog (Metal3) from
+M1's drain bar down a Metal4 line to M2's gate, IM's track down a Metal4 line
+to M1's gate. IP's drains (M5, M1) join by a Metal4 jumper over M6's drain
+bar; IM's drains (M6, M2) and its varactor join on the Metal5 track, which runs
+on to IM's drop. Each varactor's gate drops on Metal2 to its output. Lines of
+the two outputs of one VCO keep apart (a differential pair's capacitance loads
+each side twice); the substrate tie strip keeps a clearance from the gate bars
+that run along it.
 
 VCO-I (M1, M2, M5, M6, MV1, MV2) is drawn in the left half, VCO-Q in the
 right half as its mirror image (each Q device is its I partner's PCell turned
 MY about the axis), so the device boxes are exact mirrors on the 1 nm grid.
-Metal2 runs vertically (stubs from each device to its track, node A down the
-axis), Metal3 horizontally (tracks), Metal4 vertically (one line per output
-that joins its drain, varactor-gate and gate tracks, mirrored I <-> Q), and
-each output and node A rises to TopMetal1 pads that carry their labels.
+Every shape of the left half is drawn again mirrored in the right half, with
+IP -> QP and IM -> QM (VSS, A, VTUNE, NB, IBIAS onto themselves). Only the
+crossing stack cannot be a mirror: the mirror of M5's gate (net QP) is M7's
+gate (net IM), so a route that crosses the axis maps onto one of another net.
+It is drawn instead so that its capacitances keep the QVCO's own symmetry
+(IP -> QP -> IM -> QM -> IP): equal lengths, equal crossings, equal neighbours.
+
+C1 lies below the bias row, clear of every output (no plate over the core).
+iq_coupling.figures() reads the I-Q capacitances back from the extraction.
 
 Every size comes from cells/qvco_core/sizing.json; every length from the
 technology (tech/sg13g2/sg13g2.yaml: rules and style) or from the kit's PCells
@@ -48,13 +72,14 @@ NMOS_NETS = {"M1": ("IP", "IM"), "M2": ("IM", "IP"), "M5": ("IP", "QP"), "M6": (
              "M3": ("QP", "QM"), "M4": ("QM", "QP"), "M7": ("QP", "IM"), "M8": ("QM", "IP")}
 VARACTOR_GATE = {"MV1": "IP", "MV2": "IM", "MV3": "QP", "MV4": "QM"}
 # Left half from the axis outward; the right half is its mirror.
-NMOS_ORDER = ["M1", "M2", "M5", "M6"]
+NMOS_ORDER = ["M5", "M6", "M1", "M2"]
 PMOS_ORDER = ["MV1", "MV2"]
-# Gate tracks below the NMOS row, from the row down; each output's mirror partner is next to it.
-GATE_TRACKS = ["IP", "QP", "IM", "QM"]
-# Per half: drain tracks (nearest the NMOS first) and varactor gate tracks (nearest the NMOS first).
+# The output nets of each half (the mirror maps one onto the other).
 HALF_NETS = {"left": ("IP", "IM"), "right": ("QP", "QM")}
 OUTPUTS = ["IP", "IM", "QP", "QM"]
+# The crossing stack below the NMOS row, from the row down (S: a VSS shield).
+CROSSING_LEVELS = ["S0", "IP", "", "IM", "S1", "QM", "", "QP", "S2"]
+FLOORPLANS = ("below",)
 
 
 def _snap_down(v, g):
@@ -125,6 +150,8 @@ class QvcoCore:
         v["bias_r"] = ("rppd", tm.pcell_params("rppd", w=g["w_um"], l=g["l_um"], b=0))
         g = sz["bias_c"]
         v["bias_c"] = ("cmim", tm.pcell_params("cmim", w=g["w_um"], l=g["l_um"]))
+        tw = self.um(self.S["tap_width"])
+        v["tie"] = ("ptap1", tm.pcell_params("ptap1", w=tw, l=tw))   # the strip's Metal1 across its length
         self.v = v
         return list(v.values())
 
@@ -233,27 +260,45 @@ class QvcoCore:
         stripes = [b for _, b in dev.pins("S")] + [b for _, b in dev.pins("D")]
         return self.c.rect("Metal1", Box(min(b.x0 for b in stripes), y0 + self.gb_y0, max(b.x1 for b in stripes), top))
 
+    def hpad(self, layer, x, y):
+        """A horizontal pad on `layer` at (x, y), one via tall, long enough for the layer's area rule."""
+        r = self.tech.metal_rules[layer]
+        h = 2 * (self.v1h + self.R("Vn_c1"))
+        w = max(r["width"], _snap_up(math.ceil(r.get("area", 0) / h), 2 * self.mfg))
+        return self.c.rect(layer, Box(x - w // 2, y - h // 2, x + w // 2, y - h // 2 + h))
+
+    def hline(self, y, x0, x1, layer):
+        """A horizontal line of the Metal3 track width on `layer` from x0 to x1, reaching half its width past both."""
+        w = self.tech.routing_grids["route_m2m3"]["hwidth"]
+        lo, hi = min(x0, x1), max(x0, x1)
+        return self.c.rect(layer, Box(lo - w // 2, y - w // 2, hi + w // 2, y - w // 2 + w))
+
+    def vbar(self, x, y0, y1, layer="Metal4"):
+        """A vertical line of the Metal4 jumper width from y0 to y1, reaching half its width past both."""
+        w = self.tech.routing_grids["route_m4m3"]["vwidth"]
+        lo, hi = min(y0, y1), max(y0, y1)
+        return self.c.rect(layer, Box(x - w // 2, lo - w // 2, x - w // 2 + w, hi + w // 2))
+
     # ------------------------------------------------------------------ the cell
     def build(self, floorplan="below"):
-        """Draw the cell. floorplan: 'below' puts C1 under the core, 'over' puts it over the core."""
+        """Draw the cell. floorplan: 'below' (C1 under the bias row, clear of the outputs) is the only one."""
+        if floorplan not in FLOORPLANS:
+            raise LayoutError(f"floorplan '{floorplan}' is none of {', '.join(FLOORPLANS)}")
         c, R, S, P, mfg = self.c, self.R, self.S, self.P, self.mfg
         vend = R("Vn_c1")
+        via_end = self.v1h + vend          # how far a via's metal reaches past its centre, along a line
+        jw = self.tech.routing_grids["route_m4m3"]["vwidth"]
+        hw = self.tech.routing_grids["route_m2m3"]["hwidth"] // 2
         self.variants()
         c.geometry.prefetch(list(self.v.values()))
-
-        # ---------------- pads (TopMetal1): node A's on the axis, or a pair beside C1 when C1 lies over the core
         pad = S["pad_size"]
-        pitch = pad + R("TM1_b")
-        m5pad = R("TV1_a") + 2 * R("TV1_c")
-        mim_cell = self.mim_shapes()
-        if floorplan == "below":
-            xa = 0
-        else:
-            mx, mim, tpl, bpl = mim_cell
-            xa = _snap_up(max(mx + tpl[2] + R("TM1_b") + pad // 2, mx + mim[2] + R("Mim_e") + pad // 2,
-                              mx + bpl[2] + R("Mn_e") + m5pad // 2), mfg)
+        pitch = _snap_up(pad + R("TM1_b"), 2 * mfg)
+        m3pad = self.pad_of("Metal3")
+        for key in ("upper_track_offset", "crossing_pitch"):
+            if S[key] % P or S[key] < 2 * P:
+                raise LayoutError(f"{self.tech.path}: style {key} is no multiple of the track pitch of at least two")
 
-        # ---------------- NMOS row
+        # ---------------- NMOS row (coupling devices next to the axis)
         roles = {"M1": "core", "M2": "core", "M5": "coupling", "M6": "coupling"}
         roles.update({MIRROR[k]: v for k, v in roles.items()})
         H = max(self.finger_nm("core"), self.finger_nm("coupling"), self.finger_nm("dummy_n") if "dummy_n" in self.v else 0)
@@ -264,40 +309,47 @@ class QvcoCore:
         nm = self.place_row(NMOS_ORDER, roles, yN, self.n_dummies, "dummy_n", "XMDN")
         active_n = [n for n in nm if not n.startswith("XMDN")]
         dummies_n = [n for n in nm if n.startswith("XMDN")]
-        d1 = yN + d1_local
-        d_tr = {"left": {"IP": d1, "IM": d1 + P}, "right": {"QP": d1, "QM": d1 + P}}
-        p1 = d1 + 2 * P
-        p_tr = {"left": {"IP": p1, "IM": p1 + P}, "right": {"QP": p1, "QM": p1 + P}}
-        if P - 2 * (self.v1h + vend) < R("Mn_b"):
+        d1 = yN + d1_local            # the drain bars' via row, on the track grid
+        yg = yN + self.gv             # the gate vias' row
+        t_im = d1 + S["upper_track_offset"]
+        if P - 2 * via_end < R("Mn_b"):
             raise LayoutError("track pitch too small for stubs from both sides (Mn.b)")
-        g1 = _snap_down(yN + self.gv - P, P)
-        g_tr = {net: g1 - i * P for i, net in enumerate(GATE_TRACKS)}
 
-        stubs_x = {}   # net -> list of x of stubs, for track extents
-        def add_x(net, x):
-            stubs_x.setdefault(net, []).append(x)
+        def xs(dev, kind):
+            return [_snap_down(b.cx, mfg) for _, b in dev.pins(kind)]
 
+        # Positions, all taken on the left half (VCO-I); the right half draws their mirror.
+        g5, g6, g1, g2 = (xs(nm[n], "G") for n in ("M5", "M6", "M1", "M2"))
+        dr5, dr6, dr1, dr2 = (xs(nm[n], "D") for n in ("M5", "M6", "M1", "M2"))
+        a5, a6 = -g5[0], -g6[-1]          # coupling gate taps, from the axis: M5's outer gate, M6's inner gate
+        delta = a6 - a5
+        if delta < S["stub_width"] + R("Mn_b"):
+            raise LayoutError("the gate taps of M5 and M6 are too close for two Metal2 stubs")
+        x_ipv = g2[-2] if len(g2) > 1 else g2[-1]     # IP onto M2's gate, next to M1
+        x_imv = g1[1] if len(g1) > 1 else g1[0]       # IM onto M1's gate, next to M2
+        if x_imv - x_ipv < jw + R("Mn_b"):
+            raise LayoutError("M1 and M2 are too narrow for the two Metal4 lines that close the pair")
+        x_a, x_ims = dr1[0], dr2[-1]                  # M1's outer drain (IP's jog), M2's inner drain (IM up)
+        xb1, xb5, x_m6 = dr1[-1], dr5[0], dr6[-1]     # IP's jumper M1 -> M5; M6's drain up to IM's track
+        # drops (and pads) of IP and IM: IP's a pad pitch from the axis (a pitch of TopMetal1 clear of QP's pad,
+        # the axis shield between their drops), IM's a pitch further out
+        xd_ip, xd_im = pitch, 2 * pitch
+        x_dip = min(max(-xd_ip, dr5[0]), dr5[-1])     # IP's drop lands on M5's drain bar
+        if -xd_im < x_ims:
+            raise LayoutError("IM's track cannot reach its drop: the row is narrower than two pad pitches")
+
+        # IP's Metal4 jumper (over M6) must not meet IM's Metal4 lines
+        for x in (x_imv, -xd_im):
+            if min(xb1, xb5) - hw - R("Mn_b") - jw // 2 < x < max(xb1, xb5) + hw + R("Mn_b") + jw // 2:
+                raise LayoutError("IP's jumper over M6 meets one of IM's Metal4 lines")
         for name in active_n:
-            dev = nm[name]
-            drain_net, gate_net = NMOS_NETS[name]
-            half = "left" if name in VCO_I else "right"
-            gb, gx = self.gate_bar(dev)
-            self.stub(gx, yN + self.gpad_top, g_tr[gate_net] - self.v1h - vend)
-            c.grid_via("route_m2m3", gx, g_tr[gate_net])
-            add_x(("g", gate_net), gx)
-            self.source_strap_vias(dev)
-            bar = self.drain_bar(dev, dv0)
-            bx = _snap_down(bar.cx, mfg)
-            yd = d_tr[half][drain_net]
-            if yd != d1:
-                self.stub(bx, bar.y0, yd + self.v1h + vend)
-            c.grid_via("route_m2m3", bx, yd)
-            add_x(("d", drain_net), bx)
-        # source strap across the active devices
+            self.source_strap_vias(nm[name])
+            self.drain_bar(nm[name], dv0)
+        # source strap across the active devices, out to node A's line on the axis
         s_pins = [b for n in active_n for _, b in nm[n].pins("S")]
         strap = Box(min(b.cx for b in s_pins) - self.v1h - R("Vn_c1"), yN + self.strap[0],
                     max(b.cx for b in s_pins) + self.v1h + R("Vn_c1"), yN + self.strap[1])
-        reach = xa + self.v1h + R("Vn_c1")          # out to node A's pads
+        reach = self.v1h + R("Vn_c1")
         strap = Box(min(_snap_down(strap.x0, mfg), -reach), strap.y0, max(_snap_up(strap.x1, mfg), reach), strap.y1)
         c.rect("Metal2", strap)
         # dummies: every terminal on VSS through Metal1
@@ -308,85 +360,130 @@ class QvcoCore:
             core_dummy_m1.append(self.tie_rect(dev, dev.pin("ACT").y1))
         top_nmos = max(nm[n].pin("ACT").y1 for n in nm)
 
-        # ---------------- varactor row
+        # ---------------- varactor row, above IM's track
         Hp = max(self.finger_nm("varactor"), self.finger_nm("dummy_p") if "dummy_p" in self.v else 0)
-        yP = p1 + P + P - self.gv
+        yP = t_im + 2 * P - self.gv
         proles = {"MV1": "varactor", "MV2": "varactor", "MV3": "varactor", "MV4": "varactor"}
         pm = self.place_row(PMOS_ORDER, proles, yP, self.p_dummies, "dummy_p", "XMDP")
-        for name in PMOS_ORDER + [MIRROR[n] for n in PMOS_ORDER]:
-            dev = pm[name]
-            half = "left" if name in VCO_I else "right"
-            net = VARACTOR_GATE[name]
-            gb, gx = self.gate_bar(dev)
-            self.stub(gx, yP + self.gpad_bot, p_tr[half][net] - self.v1h - vend)
-            c.grid_via("route_m2m3", gx, p_tr[half][net])
-            add_x(("p", net), gx)
-        # the NWell tie strip above the row, and every stripe up to it
-        psd_top = max(b.y1 for n in pm for b in pm[n].shapes("pSD"))
-        p_act = span(pm[n].pin("ACT") for n in pm)
-        tap_y0 = _snap_up(max(psd_top, yP + Hp) + S["tap_gap"], mfg)
-        ntap = self.tm.pcell_params("ntap1", w=self.um(p_act.w), l=self.um(S["ntap_width"]))
-        ntap_geom = c.geometry("ntap1", ntap)
-        nt_act = [b for lay, b in ntap_geom["shapes"] if tuple(lay) == self.tech.layer("Activ")][0]
-        ntap_dev = c.device("TAPN1", "ntap1", ntap, (p_act.x0 - nt_act[0], tap_y0 - nt_act[1]))
-        rail = ntap_dev.pin("TIE")
-        for name in pm:
-            dev = pm[name]
-            if name.startswith("XMDP"):
-                self.gate_bar(dev, net_via=False)
-                self.tie_rect(dev, rail.cy)
+        gv1, gv2 = xs(pm["MV1"], "G"), xs(pm["MV2"], "G")
+        # MV1's gate drops onto M5's drain bar between the two drops; MV2's onto IM's track
+        want = -(xd_ip + xd_im) // 2
+        lo, hi = max(dr5[0], gv1[0]), min(dr5[-1], gv1[-1])
+        if lo > hi:
+            raise LayoutError("MV1 does not lie over M5's drain bar")
+        x_v1 = _snap_down(min(max(want, lo), hi), mfg)
+        # on IM's track, at MV2's middle gate if it is clear of IM's other via stacks, else on one of them
+        taken = (x_ims, x_m6, x_imv, -xd_im)
+        clear = jw + R("Mn_b") + m3pad // 2
+        lo, hi = max(gv2[0], x_ims), min(gv2[-1], -xd_im)
+        free = [x for x in gv2 if lo <= x <= hi and all(abs(x - t) >= clear for t in taken)]
+        same = [t for t in taken if gv2[0] <= t <= gv2[-1]]
+        if not free and not same:
+            raise LayoutError("MV2 does not lie over IM's track")
+        mid = gv2[len(gv2) // 2]
+        x_v2 = min(free or same, key=lambda x: abs(x - mid))
+
+        # ---------------- each half: gates, drains, varactor gates, drops and pads (the right half mirrored)
+        for side in ("left", "right"):
+            X = (lambda x: x) if side == "left" else (lambda x: -x)
+            dev = (lambda n: nm[n]) if side == "left" else (lambda n: nm[MIRROR[n]])
+            pdev = (lambda n: pm[n]) if side == "left" else (lambda n: pm[MIRROR[n]])
+            net_p, net_m = HALF_NETS[side]
+
+            def track(y, xa, xb):
+                c.track("route_m2m3", y, min(X(xa), X(xb)), max(X(xa), X(xb)))
+
+            self.gate_bar(dev("M5"), via_x=X(g5[0]))
+            self.gate_bar(dev("M6"), via_x=X(g6[-1]))
+            self.gate_bar(dev("M1"), via_x=X(x_imv))
+            self.gate_bar(dev("M2"), via_x=X(x_ipv))
+            # the pair closes at the M1/M2 boundary: via stacks from each gate up to a Metal4 line
+            for x in (x_ipv, x_imv):
+                self.hpad("Metal2", X(x), yg)
+                self.stack(X(x), yg, "Metal2", "Metal4")
+            # IP: M1's drain bar -> jog -> Metal4 down to M2's gate
+            track(d1, x_ipv, x_a)
+            c.grid_via("route_m2m3", X(x_a), d1)
+            c.grid_via("route_m4m3", X(x_ipv), d1)
+            self.vbar(X(x_ipv), yg, d1)
+            # IP: jumper on Metal4 over the drain bars, M1 -> M5, over M6
+            self.hline(d1, X(xb1), X(xb5), "Metal4")
+            for x in (xb1, xb5):
+                self.stack(X(x), d1, "Metal2", "Metal4")
+            # IM: M2's and M6's drain bars up to IM's track (Metal5, the long run), which runs to IM's drop;
+            # Metal4 down to M1's gate
+            for x in (x_ims, x_m6):
+                self.stub(X(x), d1, t_im + via_end)
+                self.stack(X(x), t_im, "Metal2", "Metal5")
+            self.hline(t_im, X(x_ims), X(-xd_im), "Metal5")
+            c.via("Via4", X(x_imv), t_im)
+            self.vbar(X(x_imv), yg, t_im)
+            # varactor gates
+            self.gate_bar(pdev("MV1"), via_x=X(x_v1))
+            self.stub(X(x_v1), yP + self.gpad_bot, d1)
+            self.gate_bar(pdev("MV2"), via_x=X(x_v2))
+            self.stub(X(x_v2), yP + self.gpad_bot, t_im - via_end)
+            self.stack(X(x_v2), t_im, "Metal2", "Metal5")
+            # the tops of the drops; IP's pad (TopMetal1) over the drain bars, IM's on its track, diagonal to
+            # IP's (no TopMetal1 edges face each other across the differential pair)
+            self.stack(X(x_dip), d1, "Metal2", "Metal4")
+            c.via("Via4", X(-xd_im), t_im)
+            if x_dip != -xd_ip:        # a narrow M5: a Metal5 jog from the drop to the pad
+                self.stack(X(x_dip), d1, "Metal4", "Metal5")
+                m5 = self.pad_of("Metal5")
+                c.rect("Metal5", Box(min(X(x_dip), X(-xd_ip)) - m5 // 2, d1 - m5 // 2,
+                                     max(X(x_dip), X(-xd_ip)) + m5 // 2, d1 + m5 // 2))
+                self.pad_stack(X(-xd_ip), d1, "Metal5", net_p)
             else:
-                for _, b in dev.pins("S") + dev.pins("D"):
-                    c.rect("Metal1", Box(b.x0, b.y0, b.x1, rail.cy))
-        nwell = span([b for n in pm for b in pm[n].shapes("NWell")] + ntap_dev.shapes("NWell"))
-        c.rect("NWell", nwell)
-        xl_, yl_ = _snap_down(rail.cx, mfg), _snap_down(rail.cy, mfg)
-        c.label("Metal1", xl_, yl_, "VTUNE", Box(xl_ - R("M1_a"), rail.y0, xl_ + R("M1_a"), rail.y1))
+                self.pad_stack(X(-xd_ip), d1, "Metal4", net_p)
+            self.pad_stack(X(-xd_im), t_im, "Metal5", net_m)
 
-        # ---------------- output lines (Metal4) and pads (TopMetal1)
-        y_pad = _snap_down(yN + (self.strap[0] + self.strap[1]) // 2, mfg)
-        jx = {"IP": -(xa + pitch), "IM": -(xa + 2 * pitch), "QP": xa + pitch, "QM": xa + 2 * pitch}
+        # ---------------- crossing stack: each output to the coupling gate it drives on the other side.
+        # Levels from the row down: VSS, IP, -, IM, VSS, QM, -, QP, VSS (a spare level inside each differential
+        # pair). Every drop and gate stub runs the full height, so each I output crosses each Q output twice.
+        Q = S["crossing_pitch"]
+        # the substrate tie strip (VSS) under the gate bars, a clearance below them (the bars run its length),
+        # its Metal1 centred on the top shield's track g0
+        if S["tie_clearance"] < R("M1_e"):
+            raise LayoutError(f"{self.tech.path}: style tie_clearance is under the Metal1 space M1.e")
+        tg = c.geometry(*self.v["tie"])
+        ta = [b for lay, b in tg["shapes"] if tuple(lay) == self.tech.layer("Activ")][0]
+        tm1 = [b for lay, b in tg["shapes"] if tuple(lay) == self.tech.layer("Metal1")]
+        m1_lo, m1_hi = min(b[1] for b in tm1) - ta[1], max(b[3] for b in tm1) - ta[1]
+        g0 = _snap_down(yN + self.gb_y0 - S["tie_clearance"] - (m1_hi - m1_lo) // 2, P)
+        strip_bottom = _snap_down(g0 - (m1_lo + m1_hi) // 2, mfg)     # the strip's Activ
+        lv = {name: g0 - i * Q for i, name in enumerate(CROSSING_LEVELS) if name}
+        y_bot = lv["S2"]
+        xI, xM = -x_dip, xd_im                        # the drops, from the axis
+        drops = {"IP": -xI, "IM": -xM, "QP": xI, "QM": xM}
+        taps = {"IP": a6, "IM": a5, "QP": -a5, "QM": -a6}
+        # one length for all four: the tracks to the nearer taps (M5's, M7's) run on past their drops
+        ends = {"IP": (-xI, a6), "QP": (-a5, xI + delta), "IM": (-(xM + delta), a5), "QM": (-a6, xM)}
         for net in OUTPUTS:
-            half = "left" if net in HALF_NETS["left"] else "right"
-            x = jx[net]
-            top, bottom = p_tr[half][net], g_tr[net]
-            c.vline("route_m4m3", x, top, bottom, via_at=(top, d_tr[half][net], bottom))
-            add_x(("p", net), x)
-            add_x(("d", net), x)
-            add_x(("g", net), x)
-            self.pad_stack(x, y_pad, "Metal4", net)
-        # node A: from the strap up to its pad on the axis, or to a mirrored pair beside C1
-        if floorplan == "below":
-            self.pad_stack(0, y_pad, "Metal2", "A")
-        else:
-            for x in (-xa, xa):
-                self.pad_stack(x, y_pad, "Metal2", "A")
-            w = S["stub_width"]
-            c.label("Metal2", 0, y_pad, "A", Box(-w // 2, y_pad - self.v1h, w // 2, y_pad + self.v1h))
+            c.track("route_m2m3", lv[net], *ends[net])
+            c.grid_via("route_m4m3", drops[net], lv[net])
+            c.grid_via("route_m2m3", taps[net], lv[net])
+            self.stub(taps[net], yN + self.gpad_top, y_bot - via_end)
+        for net in OUTPUTS:
+            top = d1 if net in ("IP", "QP") else t_im
+            self.vbar(drops[net], y_bot, top)
+        # VSS shields; a grounded Metal4 line on the axis, between IP's and QP's drops, ties them together,
+        # and the top one, over the substrate tie strip, is tied to the strip at both ends (no line beside
+        # the outer gate stubs, which would load IP and QM more than QP and IM)
+        x_sh = _snap_up(max(a6, xM + delta, xI + delta) + S["shield_overhang"], mfg)
+        for name in ("S0", "S1", "S2"):
+            c.track("route_m2m3", lv[name], -x_sh, x_sh)
+            c.grid_via("route_m4m3", 0, lv[name])
+        c.rect("Metal4", Box(-jw // 2, y_bot - via_end, jw // 2, d1 + jw // 2))
+        for x in (-x_sh, x_sh):
+            self.stack(x, g0, "Metal1", "Metal3")
 
-        # ---------------- tracks (Metal3)
-        hw = self.tech.routing_grids["route_m2m3"]["hwidth"] // 2
-        clear = _snap_up(R("Mn_b") // 2 + hw, mfg)   # half tracks stop short of the axis
-        for kind, tracks in (("d", d_tr), ("p", p_tr)):
-            for half, nets in tracks.items():
-                for net, y in nets.items():
-                    xs = stubs_x[(kind, net)]
-                    if half == "left":
-                        c.track("route_m2m3", y, min(xs), -clear)
-                    else:
-                        c.track("route_m2m3", y, clear, max(xs))
-        for net, y in g_tr.items():
-            xs = [x for k, v in stubs_x.items() if k[0] == "g" for x in v]
-            c.track("route_m2m3", y, min(xs), max(xs))
-
-        # ---------------- bias row: M10 (diode) and M9 (tail, on the axis)
-        low_core_m2 = min(g_tr.values()) - self.v1h - vend
+        # ---------------- bias row: M10 (diode) and M9 (tail, on the axis), below the crossing stack
         Hb = max(self.finger_nm("tail"), self.finger_nm("mirror"))
         dvb = _snap_up(max(Hb + R("V1_c1"), self.strap[1] + R("Mn_e") + vend), mfg)
-        # substrate tie strip between the NMOS gates and the bias row
-        tap_top_m1 = yN + self.gb_y0 - R("M1_e")   # the strip is a wide line (M1.e)
-        yB_top_m2 = low_core_m2 - R("Mn_e")
-        yB = _snap_down(yB_top_m2 - (dvb + 2 * self.v1h + vend), mfg)
+        # M9's drain bar (node A, with A's pad stack on it) clear of the stack's Metal2 and Metal3
+        bar9_top = min(y_bot - via_end - R("Mn_e"), y_bot - hw - R("Mn_b") - m3pad // 2 + via_end) - Q
+        yB = _snap_down(bar9_top - (dvb + 2 * self.v1h + vend), mfg)
         tail = self.v["tail"]
         mirror = self.v["mirror"]
         def act_of(cell, params):
@@ -409,9 +506,11 @@ class QvcoCore:
         self.source_strap_vias(m10)
         self.source_strap_vias(m9)
         bar9 = self.drain_bar(m9, dvb)
-        # node A down the axis, from the core strap to M9's drain bar
+        # node A down the axis, from the core strap to M9's drain bar, and its pad on that bar
         wa = S["node_a_width"]
         c.rect("Metal2", Box(-wa // 2, bar9.y0, wa // 2, strap.y1))
+        y_a = yB + dvb + self.v1h
+        self.pad_stack(0, y_a, "Metal2", "A")
         # R1, turned R270 (lying along x): its left end under M10's gate via
         r_cell, r_params = self.v["bias_r"]
         r_geom = c.geometry(r_cell, r_params)
@@ -459,6 +558,7 @@ class QvcoCore:
         else:
             x_left = -(x_right + tw)
         col_bottom = _snap_down(r1.bbox.y0, mfg)
+        nwell = span(b for n in pm for b in pm[n].shapes("NWell"))
         col_top = _snap_down(min(top_nmos, nwell.y0 - R("NW_c") - gap), mfg)
         cols = []
         for i, x in enumerate((x_left, x_right)):
@@ -466,19 +566,18 @@ class QvcoCore:
             g = c.geometry("ptap1", params)
             a = [b for lay, b in g["shapes"] if tuple(lay) == self.tech.layer("Activ")][0]
             cols.append(c.device(f"TAPP{i + 1}", "ptap1", params, (x - a[0], col_bottom - a[1])))
-        # strip between the NMOS gate bars and the bias row
+        # strip between the NMOS gate bars and the crossing stack
         strip_x0, strip_x1 = x_left + tw + gap, x_right - gap
         sp = self.tm.pcell_params("ptap1", w=self.um(strip_x1 - strip_x0), l=self.um(tw))
         g = c.geometry("ptap1", sp)
         a = [b for lay, b in g["shapes"] if tuple(lay) == self.tech.layer("Activ")][0]
-        m1 = [b for lay, b in g["shapes"] if tuple(lay) == self.tech.layer("Metal1")]
-        inset = a[3] - max(b[3] for b in m1)
-        strip_top = _snap_down(tap_top_m1 + inset, mfg)
-        strip = c.device("TAPP3", "ptap1", sp, (strip_x0 - a[0], strip_top - a[3]))
+        strip = c.device("TAPP3", "ptap1", sp, (strip_x0 - a[0], strip_bottom - a[1]))
         st = strip.pin("TIE")
-        bias_top_m1 = yB + dvb + 2 * self.v1h + R("V1_c1")
-        if st.y0 - R("M1_e") < bias_top_m1:
-            raise LayoutError("no room for the substrate tie strip between the NMOS row and the bias row")
+        v1_reach = self.v1h + R("V1_c1")
+        if not st.y0 + v1_reach <= g0 <= st.y1 - v1_reach:
+            raise LayoutError("the top VSS shield of the crossing stack does not lie over the substrate tie strip")
+        if st.y1 > yN + self.gb_y0 - R("M1_e"):
+            raise LayoutError("the substrate tie strip is too near the NMOS gate bars (M1.e)")
         for col in cols:
             t = col.pin("TIE")
             c.rect("Metal1", Box(min(t.x0, st.x0), st.y0, max(t.x1, st.x1), st.y1))
@@ -494,37 +593,49 @@ class QvcoCore:
         for col in cols:
             c.via("Via1", _snap_down(col.pin("TIE").cx, mfg), yB + self.sv0 + self.v1h)
 
-        # ---------------- C1 (cmim) on the axis: under the core's pads, or over the whole core
+        # ---------------- varactor row: the NWell tie strip above it, every stripe up to it
+        psd_top = max(b.y1 for n in pm for b in pm[n].shapes("pSD"))
+        p_act = span(pm[n].pin("ACT") for n in pm)
+        tap_y0 = _snap_up(max(psd_top, yP + Hp) + S["tap_gap"], mfg)
+        ntap = self.tm.pcell_params("ntap1", w=self.um(p_act.w), l=self.um(S["ntap_width"]))
+        ntap_geom = c.geometry("ntap1", ntap)
+        nt_act = [b for lay, b in ntap_geom["shapes"] if tuple(lay) == self.tech.layer("Activ")][0]
+        ntap_dev = c.device("TAPN1", "ntap1", ntap, (p_act.x0 - nt_act[0], tap_y0 - nt_act[1]))
+        rail = ntap_dev.pin("TIE")
+        for name in pm:
+            dev = pm[name]
+            if name.startswith("XMDP"):
+                self.gate_bar(dev, net_via=False)
+                self.tie_rect(dev, rail.cy)
+            else:
+                for _, b in dev.pins("S") + dev.pins("D"):
+                    c.rect("Metal1", Box(b.x0, b.y0, b.x1, rail.cy))
+        c.rect("NWell", span([b for n in pm for b in pm[n].shapes("NWell")] + ntap_dev.shapes("NWell")))
+        xl_, yl_ = _snap_down(rail.cx, mfg), _snap_down(rail.cy, mfg)
+        c.label("Metal1", xl_, yl_, "VTUNE", Box(xl_ - R("M1_a"), rail.y0, xl_ + R("M1_a"), rail.y1))
+
+        # ---------------- C1 (cmim) on the axis, below R1 and the bias row
         m_cell, m_params = self.v["bias_c"]
-        mx, mim, top_plate, bot_plate = mim_cell
-        if floorplan == "below":
-            pad_bottom = y_pad - pad // 2
-            top_limit = min(pad_bottom - R("TM1_b") - (top_plate[3] - mim[3]),
-                            y_pad - m5pad // 2 - R("Mn_e") - (bot_plate[3] - mim[3]))
-            my = _snap_down(top_limit - mim[3], mfg)
-        else:
-            band = c.extent
-            my = _snap_down((band.y0 + band.y1) // 2 - (bot_plate[1] + bot_plate[3]) // 2, mfg)
+        mx, mim, top_plate, bot_plate = self.mim_shapes()
+        c1_top = max(mim[3], top_plate[3], bot_plate[3])
+        my = _snap_down(min(r1.bbox.y0, col_bottom) - S["bias_gap"] - c1_top, mfg)
         c1 = c.device("C1", m_cell, m_params, (mx, my))
         tp, bp = c1.pin("PLUS"), c1.pin("MINUS")
-        # bottom plate: a via stack from the bias row's source strap (VSS) under it
+        m5pad = R("TV1_a") + 2 * R("TV1_c")
+        # bottom plate: a via stack from the bias row's source strap (VSS), a Metal5 bar down to the plate
         y_vss = yB + (self.strap[0] + self.strap[1]) // 2
         self.stack(0, y_vss, "Metal2", "Metal5")
-        if not (bp.y0 + m5pad // 2 <= y_vss <= bp.y1 - m5pad // 2):   # a Metal5 bar from the plate down (or up) to it
+        if not (bp.y0 + m5pad // 2 <= y_vss <= bp.y1 - m5pad // 2):
             c.rect("Metal5", Box(-m5pad // 2, min(y_vss - m5pad // 2, bp.y1 - m5pad), m5pad // 2,
                                  max(y_vss + m5pad // 2, bp.y0 + m5pad)))
         # NB: TopMetal1 out of the top plate to the right, down to Metal3 at a Metal5 island
         island = m5pad
         xi = _snap_up(bp.x1 + S["mim_stack_gap"] + island // 2, mfg)
-        ye = min(max(b1, tp.y0 + pad // 2), tp.y1 - pad // 2)
-        ye = _snap_down(ye, mfg)
-        if floorplan != "below" and (abs(ye - y_pad) < pad + R("TM1_b") or abs(ye - y_pad) < island + R("Mn_e")):
-            raise LayoutError("C1's top-plate connection meets node A's pads")
+        ye = _snap_down(min(max(b1, tp.y0 + pad // 2), tp.y1 - pad // 2), mfg)
         c.rect("TopMetal1", Box(tp.x1 - pad, ye - pad // 2, xi + island // 2 + R("TV1_d"), ye - pad // 2 + pad))
         c.rect("Metal5", Box(xi - island // 2, ye - island // 2, xi - island // 2 + island, ye - island // 2 + island))
         c.via("TopVia1", xi, ye)
         c.via("Via4", xi, ye)
-        jw = self.tech.routing_grids["route_m4m3"]["vwidth"]
         c.rect("Metal4", Box(xi - jw // 2, min(ye, b1) - self.v1h - vend, xi - jw // 2 + jw, max(ye, b1) + self.v1h + vend))
         c.grid_via("route_m4m3", xi, b1)
         c.track("route_m2m3", b1, min(xr, gx9), xi)
@@ -571,24 +682,14 @@ class QvcoCore:
             self.c.label("TopMetal1", x, y, net, box)
 
 
-FLOORPLANS = ("below", "over")
-
-
 def build(sz: dict, tech, new_canvas, templates_module, floorplan: str = "auto"):
-    """Draw qvco_core in each floorplan (or the one named) and keep the one of least area: (canvas, floorplan)."""
+    """Draw qvco_core: (canvas, floorplan). 'auto' takes the one floorplan, C1 below the core."""
     if floorplan != "auto" and floorplan not in FLOORPLANS:
         raise LayoutError(f"floorplan '{floorplan}' is none of auto, {', '.join(FLOORPLANS)}")
-    best, errors = None, []
-    for floorplan in (FLOORPLANS if floorplan == "auto" else (floorplan,)):
-        canvas = new_canvas()
-        try:
-            QvcoCore(sz, tech, canvas, templates_module).build(floorplan)
-        except LayoutError as err:
-            errors.append(f"C1 {floorplan} the core: {err}")
-            continue
-        area = canvas.extent.w * canvas.extent.h
-        if best is None or area < best[0]:
-            best = (area, canvas, floorplan)
-    if best is None:
-        raise LayoutError("qvco_core cannot be drawn for these sizes: " + "; ".join(errors))
-    return best[1], best[2]
+    floorplan = FLOORPLANS[0] if floorplan == "auto" else floorplan
+    canvas = new_canvas()
+    try:
+        QvcoCore(sz, tech, canvas, templates_module).build(floorplan)
+    except LayoutError as err:
+        raise LayoutError(f"qvco_core cannot be drawn for these sizes: {err}") from None
+    return canvas, floorplan

@@ -1,0 +1,153 @@
+"""I-Q coupling of a qvco_core layout, from the capacitors of its extracted netlist.
+
+`figures(path)` reads the C lines of a flat SPICE netlist (Magic's extraction as
+signoff writes it, e.g. ``Cw22 IP QP 2.77726e-14``) and returns, in fF:
+
+- c_ip_qp, c_im_qm, c_ip_qm, c_im_qp: the wiring capacitance between each I and
+  each Q output (parallel capacitors summed, either node order);
+- differential: c_ip_qp + c_im_qm - c_ip_qm - c_im_qp, the part that couples the
+  differential I signal into the differential Q tank (it spoils the 90 degrees;
+  a layout whose couplings obey the QVCO's own symmetry makes it zero);
+- mirror: c_ip_qm - c_im_qp, which a layout mirrored I <-> Q about the axis makes
+  zero;
+- c_ip_im, c_qp_qm: the capacitance across each differential output;
+- total: each output's wiring capacitance, the sum of every capacitor on it.
+
+Net names compare without case, as SPICE does. Capacitor values take SPICE's
+scale suffixes (2.77e-14, 27.7f, 27.7fF, 0.0277p). A file that is missing,
+empty, holds no capacitor, misses an output, or has a C line that does not read
+is an error naming the file (and the line): never a coupling of zero.
+
+Command line: python -m dapsize.layout.iq_coupling build/extracted/qvco_core.spice
+"""
+
+from __future__ import annotations
+
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+OUTPUTS = ("IP", "IM", "QP", "QM")
+FF = 1e-15
+
+_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6, "u": 1e-6, "n": 1e-9,
+          "p": 1e-12, "f": 1e-15, "a": 1e-18}
+_NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?([a-z]*)$", re.IGNORECASE)
+
+
+class CouplingError(ValueError):
+    """An extracted netlist that cannot give the coupling figures."""
+
+
+@dataclass
+class Coupling:
+    c_ip_qp: float
+    c_im_qm: float
+    c_ip_qm: float
+    c_im_qp: float
+    c_ip_im: float
+    c_qp_qm: float
+    total: dict = field(default_factory=dict)
+
+    @property
+    def differential(self) -> float:
+        return self.c_ip_qp + self.c_im_qm - self.c_ip_qm - self.c_im_qp
+
+    @property
+    def mirror(self) -> float:
+        return self.c_ip_qm - self.c_im_qp
+
+    def table(self) -> str:
+        rows = [("C(IP,QP)", self.c_ip_qp), ("C(IM,QM)", self.c_im_qm), ("C(IP,QM)", self.c_ip_qm),
+                ("C(IM,QP)", self.c_im_qp), ("differential I-Q", self.differential),
+                ("mirror C(IP,QM)-C(IM,QP)", self.mirror), ("C(IP,IM)", self.c_ip_im), ("C(QP,QM)", self.c_qp_qm)]
+        rows += [(f"total {net}", self.total[net]) for net in OUTPUTS]
+        return "\n".join(f"{name:26s} {value:9.3f} fF" for name, value in rows)
+
+
+def spice_number(text: str) -> float:
+    """A SPICE value: 2.77e-14, 27.7f, 27.7fF, 1meg. Raises ValueError if it does not read."""
+    m = _NUMBER.match(text.strip())
+    if not m:
+        raise ValueError(f"'{text}' is no number")
+    value = float(m.group(1))
+    return value * _SCALE[m.group(2).lower()] if m.group(2) else value
+
+
+def capacitors(path) -> list[tuple[str, str, float]]:
+    """(node, node, farad) of every C line of a SPICE netlist (continuation lines joined)."""
+    path = Path(path)
+    if not path.is_file():
+        raise CouplingError(f"{path}: no such extracted netlist")
+    lines: list[tuple[int, str]] = []
+    for number, raw in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] = (lines[-1][0], lines[-1][1] + " " + line[1:])
+        else:
+            lines.append((number, line))
+    if not lines:
+        raise CouplingError(f"{path}: empty netlist (no element lines)")
+    caps = []
+    for number, line in lines:
+        if line[0] not in "cC":
+            continue
+        words = line.split()
+        if len(words) < 4:
+            raise CouplingError(f"{path}:{number}: a capacitor needs two nodes and a value: '{line}'")
+        try:
+            value = spice_number(words[3])
+        except ValueError as err:
+            raise CouplingError(f"{path}:{number}: {err} (capacitor line '{line}')") from None
+        if value < 0:
+            raise CouplingError(f"{path}:{number}: negative capacitance in '{line}'")
+        caps.append((words[1].upper(), words[2].upper(), value))
+    if not caps:
+        raise CouplingError(f"{path}: no capacitor (C) lines: not an extraction with capacitances")
+    return caps
+
+
+def figures(path) -> Coupling:
+    """The I-Q coupling figures (fF) of an extracted qvco_core netlist."""
+    caps = capacitors(path)
+    pair: dict[frozenset, float] = {}
+    total = {net: 0.0 for net in OUTPUTS}
+    seen = set()
+    for a, b, value in caps:
+        seen.update((a, b))
+        if a == b:
+            continue
+        pair[frozenset((a, b))] = pair.get(frozenset((a, b)), 0.0) + value
+        for net in OUTPUTS:
+            if net in (a, b):
+                total[net] += value
+    missing = [net for net in OUTPUTS if net not in seen]
+    if missing:
+        raise CouplingError(f"{Path(path)}: no capacitor on output(s) {', '.join(missing)}: "
+                            "not a qvco_core extraction with capacitances")
+
+    def c(a, b):
+        return pair.get(frozenset((a, b)), 0.0) / FF
+
+    return Coupling(c_ip_qp=c("IP", "QP"), c_im_qm=c("IM", "QM"), c_ip_qm=c("IP", "QM"), c_im_qp=c("IM", "QP"),
+                    c_ip_im=c("IP", "IM"), c_qp_qm=c("QP", "QM"), total={n: v / FF for n, v in total.items()})
+
+
+def main(argv=None) -> int:
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python -m dapsize.layout.iq_coupling EXTRACTED.spice", file=sys.stderr)
+        return 2
+    try:
+        print(figures(argv[0]).table())
+    except CouplingError as err:
+        print(f"iq_coupling: error: {err}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
