@@ -393,3 +393,13 @@ The decks include the rendered `cells/ilfd_core/ilfd_core.spice` and `models/spi
 by relative path, and the kit models through the `.spiceinit` sourcepath. Corner
 sections are `mos_tt/ff/ss`, `cap_typ/bcs/wcs` and `res_typ/bcs/wcs`, and the spiral
 parameters come from the locked limits.
+
+## 9. After the first layout
+
+The first drawn `qvco_core` adds about 47 fF of wiring at each output
+(signoff's extraction). With it, the budget run of *Simulation budget* (`make
+budget`, tt, VTUNE 0.6 V, the schematic tank) gives f0 = 11.003 GHz and a swing
+of 0.214 V, against 11.933 GHz and 0.285 V on the schematic: 7.8 % lower in
+frequency, more than the 1.9 % margin at the high band edge of Section 2. The
+varactor / fixed split is therefore re-made on the layout's capacitance when the
+sizing study runs (step 6 of the plan); this first cut is not re-sized here.
