@@ -20,8 +20,10 @@ and installs the package (`pyproject.toml`) into it. Later steps add the
 predictor and the optimizer to `make`. `make test` never re-sizes: it uses the
 committed sizing files.
 
-Other targets: `make netlist` (re-render `cells/*/NAME.spice` after a sizing
-change), `make gds` (`build/gds/qvco_core.gds`), `make table`.
+Other targets: `make netlist` (re-render `cells/*/NAME.spice` and the budget
+decks after a sizing change), `make gds` (`build/gds/qvco_core.gds`), `make
+table`, and `make budget` (the cost per simulated ns of the extracted core,
+about three minutes; see `docs/budget.md`).
 
 ## What must be on the machine
 
@@ -44,7 +46,7 @@ change), `make gds` (`build/gds/qvco_core.gds`), `make table`.
     signoff/          ilfd.toml (configuration), ilfd.limits.toml (the locked
                       specification), pending (the open items)
     tests/            pytest
-    docs/             first sizing, budget, the review table
+    docs/             first sizing, simulation budget, the review table
 
 The plan of the project is *dapsize — design plan*; its design review is
 *Design review of the dapsize plan*. The state of each review finding is in

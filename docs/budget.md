@@ -66,3 +66,11 @@ bring the cost below 1.35 s/ns, and its cost is measured again when it lands.
 Until then this stays open in the `scope:layout:extraction` row. Where it does
 not fit, the bench design changes (shorter windows, fewer points), never the
 limits.
+
+## Speed of `make gds`
+
+`make gds` draws `build/gds/qvco_core.gds` in 18.1 s from a build folder
+without the PCell cache (KLayout measures the kit's PCells once, into
+`build/layout_work/pcell_geometry.json`) and in 4.4 s with it (the generator's
+own figure, printed by `make gds`, on this machine), against the one minute the
+first layout step allows.
