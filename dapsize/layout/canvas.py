@@ -175,15 +175,18 @@ class Canvas:
         self.design.append(g.via(mn=np.array([self._x_index(g, x), self._track_index(g, y)])))
 
     @staticmethod
-    def _track_index(g, y):
-        pitch = g.hgrid.range[1] - g.hgrid.range[0]
-        if y % pitch:
-            raise ValueError(f"y={y} is not on the tracks of {g.name} (pitch {pitch})")
-        return y // pitch
+    def _index(g, axis, value):
+        """Grid index of a coordinate on g's horizontal ('y') or vertical ('x') grid."""
+        grid = g.hgrid if axis == "y" else g.vgrid
+        pitch = grid.range[1] - grid.range[0]
+        if value % pitch:
+            raise ValueError(f"{axis}={value} is off the grid {g.name} (pitch {pitch})")
+        return value // pitch
 
-    @staticmethod
-    def _x_index(g, x):
-        pitch = g.vgrid.range[1] - g.vgrid.range[0]
-        if x % pitch:
-            raise ValueError(f"x={x} is off the grid {g.name} (pitch {pitch})")
-        return x // pitch
+    @classmethod
+    def _track_index(cls, g, y):
+        return cls._index(g, "y", y)
+
+    @classmethod
+    def _x_index(cls, g, x):
+        return cls._index(g, "x", x)
