@@ -45,7 +45,9 @@ the dapsize plan*, DR-10, saw 4.4 times from splitting fingers alone on its
 rough core, so the fingers are the likely bulk of the cost, but that share was
 not measured apart here.
 
-The extracted core runs 7.8 % lower in f0 and with 25 % less swing than the
+The schematic's figures agree with run F of *First hand sizing* (11.931 GHz
+and 0.284 V at tt, VTUNE 0.6 V), a second deck with its own measures. The
+extracted core runs 7.8 % lower in f0 and with 25 % less swing than the
 schematic: the wiring adds about 47 fF at each output (I-Q coupling figures by
 `python -m dapsize.layout.iq_coupling build/extracted/qvco_core.spice`).
 
