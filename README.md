@@ -29,7 +29,7 @@ about three minutes; see `docs/budget.md`).
 
 - ngspice (45 or later), KLayout (0.30), Magic (8.3) and netgen (1.5) on PATH;
 - the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (PDK_ROOT must be set);
-- Python 3.11 with venv;
+- Python 3.11 with venv, GNU make (and bc for `make budget`);
 - `signoff`, the sign-off command, which this project needs and does not
   ship. Only a last line `SIGNOFF PASS` from `signoff run signoff/ilfd.toml`
   is signed off; `SIGNOFF OPEN` means that everything that failed is an open
