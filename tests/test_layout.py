@@ -13,7 +13,7 @@ import pytest
 
 from dapsize import layout, netlist
 from dapsize.layout import iq_coupling, symmetry, tech
-from dapsize.layout.qvco_core import FLOORPLANS, MIRROR, NMOS_ORDER, PORTS, VCO_I, VCO_Q
+from dapsize.layout.qvco_core import MIRROR, NMOS_ORDER, PORTS, VCO_I, VCO_Q
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "qvco_core.gds"
@@ -151,10 +151,8 @@ def test_c1_lies_below_every_transistor(gds):
     assert boxes["C1"][3] < min(boxes[n][1] for n in mos)
 
 
-@pytest.mark.parametrize("floorplan", FLOORPLANS)
-def test_each_floorplan_keeps_the_mirror_and_the_labels(tmp_path, floorplan):
-    out = layout.build("qvco_core", out=tmp_path / f"{floorplan}.gds", work=ROOT / "build" / "layout_work",
-                       floorplan=floorplan)
+def test_a_fresh_build_keeps_the_mirror_and_the_labels(tmp_path):
+    out = layout.build("qvco_core", out=tmp_path / "fresh.gds", work=ROOT / "build" / "layout_work")
     assert symmetry.check(out) == []
     boxes, axis = symmetry.read(out)
     assert axis == 0
@@ -163,13 +161,6 @@ def test_each_floorplan_keeps_the_mirror_and_the_labels(tmp_path, floorplan):
 
 
 # --- bad input ----------------------------------------------------------------
-
-@pytest.mark.parametrize("name", ["sideways", "over"])
-def test_unknown_floorplan_fails_clearly(name):
-    # 'over' (C1's ground plate over the outputs) is gone for good
-    with pytest.raises(layout.LayoutError, match=f"floorplan '{name}'"):
-        layout.build("qvco_core", floorplan=name)
-
 
 def test_unknown_kit_fails_clearly():
     with pytest.raises(layout.LayoutError, match=r"unknown kit 'nokit'.*tech/nokit/nokit.yaml.*sg13g2"):

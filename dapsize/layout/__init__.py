@@ -22,11 +22,8 @@ __all__ = ["build", "LayoutError", "GENERATORS"]
 
 
 def build(cell: str, kit_name: str = "sg13g2", sizing_path: Path | None = None, out: Path | None = None,
-          work: Path | None = None, root: Path = ROOT, floorplan: str = "auto") -> Path:
-    """Draw one cell's GDS from its sizing file; returns the GDS path.
-
-    floorplan: 'auto' (the generator's own) or one of its floorplans by name.
-    """
+          work: Path | None = None, root: Path = ROOT) -> Path:
+    """Draw one cell's GDS from its sizing file; returns the GDS path."""
     if cell not in GENERATORS:
         raise LayoutError(f"no layout generator for cell '{cell}' (known: {', '.join(sorted(GENERATORS))})")
     tech = load(kit_name)
@@ -45,7 +42,7 @@ def build(cell: str, kit_name: str = "sg13g2", sizing_path: Path | None = None, 
     def new_canvas():
         return Canvas(tech, kit_templates, via_templates, grids, geometry, cell)
 
-    canvas, floorplan = GENERATORS[cell].build(sz, tech, new_canvas, templates_module, floorplan)
+    canvas = GENERATORS[cell].build(sz, tech, new_canvas, templates_module)
     placement = export.placement(canvas.design, tech, templates_module, geometry, out.resolve())
     path = export.write(placement, work / f"{out.stem}.placement.json")
     out.parent.mkdir(parents=True, exist_ok=True)
@@ -54,7 +51,6 @@ def build(cell: str, kit_name: str = "sg13g2", sizing_path: Path | None = None, 
     kit.run_klayout(tech, "kl_draw.py", {"DAPSIZE_PLACEMENT": str(path.resolve())}, log)
     if not out.is_file():
         raise LayoutError(f"KLayout wrote no {out}; see {log}")
-    build.floorplan = floorplan
     return out
 
 
@@ -67,11 +63,10 @@ def main(argv=None) -> int:
     ap.add_argument("--kit", default="sg13g2", help="technology folder under tech/ (default sg13g2)")
     ap.add_argument("--sizing", type=Path, help="sizing file (default cells/CELL/sizing.json)")
     ap.add_argument("--out", type=Path, help="GDS to write (default build/gds/CELL.gds)")
-    ap.add_argument("--floorplan", default="auto", help="qvco_core: below (C1 under the bias row, clear of the outputs) or auto (the same)")
     args = ap.parse_args(argv)
     start = time.monotonic()
     try:
-        path = build(args.cell, args.kit, args.sizing, args.out, floorplan=args.floorplan)
+        path = build(args.cell, args.kit, args.sizing, args.out)
     except LayoutError as err:
         print(f"dapsize.layout: error: {err}", file=sys.stderr)
         return 1
@@ -79,5 +74,5 @@ def main(argv=None) -> int:
         shown = path.resolve().relative_to(ROOT)
     except ValueError:
         shown = path
-    print(f"wrote {shown} (C1 {build.floorplan} the core) in {time.monotonic() - start:.1f} s")
+    print(f"wrote {shown} in {time.monotonic() - start:.1f} s")
     return 0

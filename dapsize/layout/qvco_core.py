@@ -1,6 +1,6 @@
 """Layout generator of qvco_core: the transistor core of the divide-by-4 ILFD.
 
-Floorplan (architecture.md, Section 5), from top to bottom, mirror-symmetric
+Floorplan (*dapsize — design plan*, Section 5), from top to bottom, mirror-symmetric
 about the vertical axis x = 0 through node A:
 
     NWell tie (VTUNE) ......................................... ntap1 strip
@@ -62,7 +62,7 @@ from .. import netlist
 from .canvas import Box, Canvas, span
 from .tech import LayoutError
 
-PORTS = ["VSS", "A", "VTUNE", "IBIAS", "IP", "IM", "QP", "QM"]
+PORTS = netlist.PORTS["qvco_core"]
 # Devices of each VCO, and the mirror map VCO-I -> VCO-Q (the plan, Section 5).
 VCO_I = ["M1", "M2", "M5", "M6", "MV1", "MV2"]
 VCO_Q = ["M3", "M4", "M7", "M8", "MV3", "MV4"]
@@ -79,7 +79,6 @@ HALF_NETS = {"left": ("IP", "IM"), "right": ("QP", "QM")}
 OUTPUTS = ["IP", "IM", "QP", "QM"]
 # The crossing stack below the NMOS row, from the row down (S: a VSS shield).
 CROSSING_LEVELS = ["S0", "IP", "", "IM", "S1", "QM", "", "QP", "S2"]
-FLOORPLANS = ("below",)
 
 
 def _snap_down(v, g):
@@ -280,10 +279,8 @@ class QvcoCore:
         return self.c.rect(layer, Box(x - w // 2, lo - w // 2, x - w // 2 + w, hi + w // 2))
 
     # ------------------------------------------------------------------ the cell
-    def build(self, floorplan="below"):
-        """Draw the cell. floorplan: 'below' (C1 under the bias row, clear of the outputs) is the only one."""
-        if floorplan not in FLOORPLANS:
-            raise LayoutError(f"floorplan '{floorplan}' is none of {', '.join(FLOORPLANS)}")
+    def build(self):
+        """Draw the cell, C1 under the bias row, clear of the outputs."""
         c, R, S, P, mfg = self.c, self.R, self.S, self.P, self.mfg
         vend = R("Vn_c1")
         via_end = self.v1h + vend          # how far a via's metal reaches past its centre, along a line
@@ -682,14 +679,11 @@ class QvcoCore:
             self.c.label("TopMetal1", x, y, net, box)
 
 
-def build(sz: dict, tech, new_canvas, templates_module, floorplan: str = "auto"):
-    """Draw qvco_core: (canvas, floorplan). 'auto' takes the one floorplan, C1 below the core."""
-    if floorplan != "auto" and floorplan not in FLOORPLANS:
-        raise LayoutError(f"floorplan '{floorplan}' is none of auto, {', '.join(FLOORPLANS)}")
-    floorplan = FLOORPLANS[0] if floorplan == "auto" else floorplan
+def build(sz: dict, tech, new_canvas, templates_module):
+    """Draw qvco_core on a new canvas and return it."""
     canvas = new_canvas()
     try:
-        QvcoCore(sz, tech, canvas, templates_module).build(floorplan)
+        QvcoCore(sz, tech, canvas, templates_module).build()
     except LayoutError as err:
         raise LayoutError(f"qvco_core cannot be drawn for these sizes: {err}") from None
-    return canvas, floorplan
+    return canvas

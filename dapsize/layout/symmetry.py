@@ -1,6 +1,6 @@
 """Mirror symmetry of the two VCOs in a qvco_core layout.
 
-The plan (architecture.md, Section 5) puts VCO-I and VCO-Q as mirror images
+The plan (*dapsize — design plan*, Section 5) puts VCO-I and VCO-Q as mirror images
 about the vertical axis through node A: mirroring maps M1->M3, M2->M4, M5->M7,
 M6->M8, MV1->MV3, MV2->MV4. A device's box is its instance's bounding box in
 the top cell; each device instance carries its schematic name as the GDS
