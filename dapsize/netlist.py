@@ -107,7 +107,7 @@ def render_bench(name: str, root: Path | None = None) -> str:
     src = root / "cells" / "ilfd_core" / "sizing.json"
     sz = sizing.load(src)
     return _env().get_template(template).render(
-        source=_rel(src, root), view=view, deck=f"benches/{name}.sp", core_netlist=core, cox=1,
+        source=_rel(src, root), view=view, deck=f"benches/{name}.sp", core_netlist=core,
         **{k: v for k, v in _groups(sz).items() if k != "qvco_core"})
 
 
