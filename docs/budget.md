@@ -48,8 +48,9 @@ not measured apart here.
 The schematic's figures agree with run F of *First hand sizing* (11.931 GHz
 and 0.284 V at tt, VTUNE 0.6 V), a second deck with its own measures. The
 extracted core runs 7.8 % lower in f0 and with 25 % less swing than the
-schematic: the wiring adds about 47 fF at each output (I-Q coupling figures by
-`python -m dapsize.layout.iq_coupling build/extracted/qvco_core.spice`).
+schematic: the wiring adds about 47 fF at each output (46.4 to 48.4 fF per output, the totals printed by
+`python -m dapsize.layout.iq_coupling build/extracted/qvco_core.spice` on the same
+extraction).
 
 ## What it means for the bench budget
 

@@ -396,8 +396,8 @@ parameters come from the locked limits.
 
 ## 9. After the first layout
 
-The first drawn `qvco_core` adds about 47 fF of wiring at each output
-(signoff's extraction). With it, the budget run of *Simulation budget* (`make
+The drawn `qvco_core` (commit a6362b0) adds 46.4 to 48.4 fF of wiring at each
+output (signoff's extraction, totals by `python -m dapsize.layout.iq_coupling`). With it, the budget run of *Simulation budget* (`make
 budget`, tt, VTUNE 0.6 V, the schematic tank) gives f0 = 11.003 GHz and a swing
 of 0.214 V, against 11.933 GHz and 0.285 V on the schematic: 7.8 % lower in
 frequency, more than the 1.9 % margin at the high band edge of Section 2. The

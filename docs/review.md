@@ -13,7 +13,7 @@ design plan*, Section 11) that will. Open items stand in `signoff/pending`.
 | DR-5 | spiral model terminals, cox=0, pex rule | in part: the schematic `ilfd_core` instantiates `inductor2` with the kit's terminals p, m, sub (test `test_ilfd_core_holds_only_kit_devices`); the model with `cox`, the spiral cell through `signoff run --only pex` and the capacitance comparison come with step 2 |
 | DR-6 | no target builds the extraction; fault builds re-size | in part: `make netlist`, `make gds`, `make test`; `make test` depends on `build/netlist` and `gds`, never on sizing (the Makefile), and renders into `build/netlist/` without rewriting a committed file; the committed netlists are held equal to the rendered ones by signoff's `[[rebuilt]]` entries; `make extract` comes with step 2, fault builds with step 8 |
 | DR-7 | the free bench voids itself when start-up fails | open: the free bench (step 4) |
-| DR-8 | spiral coupling breaks the 2 deg row | open: the coupling sum (step 2), the diagonal floorplan (step 7). In the core's own wiring the same kind of I-Q coupling is held small: signoff's extraction of `qvco_core` gives a differential I-Q capacitance of 0.086 fF (from 26.5 fF in the first drawn version), read by `dapsize.layout.iq_coupling` and its tests |
+| DR-8 | spiral coupling breaks the 2 deg row | open: the coupling sum (step 2), the diagonal floorplan (step 7). In the core's own wiring the same kind of I-Q coupling is held small: signoff's extraction of `qvco_core` gives a differential I-Q capacitance of 0.086 fF (from 26.5 fF in the first drawn version, commit 7827cb4), by `signoff extract signoff/ilfd.toml qvco_core` and `python -m dapsize.layout.iq_coupling build/extracted/qvco_core.spice` on the layout of this step |
 | DR-9 | spirals stay typical at ss and ff | in part: `models/spiral.lib` reads `spiral_rsh` and `spiral_cscale` with no default, so a deck without them stops (run N of *First hand sizing*); its R at 11.25 GHz is 3.24 / 3.88 / 4.49 ohm at ff / tt / ss (run S); the pytest corner tests come with step 2 |
 | DR-10 | bench totals do not fit CI | measured by `make budget` (*Simulation budget*): 5.3 s per simulated ns on signoff's extraction of `qvco_core` with its tank, 0.33 s on the schematic; the 8,000 ns of benches fit 90 min on 2 cores only below 1.35 s/ns, so the own extraction with merged fingers (steps 2, 7) must bring it down; open in the `scope:layout:extraction` row |
 | DR-11 | the phase-noise bench cannot finish | open: the pn bench (step 8) |
