@@ -1,0 +1,300 @@
+.. ----------------------------------------------------------------------
+.. design_review.rst  Review findings, their fixes and their coverage
+.. ----------------------------------------------------------------------
+
+=============================
+Review table of dapsize
+=============================
+
+1. Scope
+========
+
+This table holds every finding of *Design review of the dapsize plan* (its
+first round, DR-1 to DR-12, and its second round, TR-1 to TR-5) and the five
+cases of the second review of the plan. Each row gives the failing case, its
+severity, the fix or the reason for none, and the test or run that covers it.
+A finding that is not covered yet stands in the open items
+(``signoff/pending``) under the row named here. Steps are those of the order
+of work in *dapsize — design plan*, Section 11.
+
+The severities are defined as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Severity
+     - Meaning
+   * - high
+     - A row of the specification would read as met on a failing design, or
+       as failed on a passing one, or a correct layout would fail a check.
+   * - medium
+     - A bench or check cannot finish within its budget, or reports nothing
+       where it should report a failing figure.
+   * - low
+     - The effect is below the resolution of the rows, or the finding
+       concerns the order of work only.
+
+2. First round (DR-1 to DR-12)
+==============================
+
+The first round read the whole plan for ordinary operation, for limits and
+mode changes, and for budgets. Its findings and their state are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 27 8 29 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - DR-1
+     - The tuned lock range is judged from three VTUNE points. The reference
+       design's 150 MHz bands about 0.95 GHz apart read as a 0.15 GHz span
+       although the circuit covers the band.
+     - high
+     - The free bench measures f0 against VTUNE in one slow ramp. The lock
+       bench proves contiguity with one tracking run and takes its edges at
+       VTUNE 0 and 1.2 V.
+     - Not built yet. The lock bench comes with step 7, row
+       ``ilfd:spec:lock_range_tuned``.
+   * - DR-2
+     - Injecting benches start at the predictor's 4 f0. A 1 % miss in f0 is
+       450 MHz at the input, beyond half of any band, so the run never locks.
+     - high
+     - Every injecting deck measures its own f0 in a free-running preamble
+       and injects at 4 times that f0.
+     - Not built yet. The quad bench comes with step 4 and the lock bench
+       with step 7.
+   * - DR-3
+     - A dead or unlocked circuit reads as locked and in quadrature. A dead
+       oscillator printed 10.3 GHz, 0.4 deg and 0.02 dB.
+     - high
+     - Proof of lock gates every lock and quad figure (cycle count per
+       window, bounded phase to input/4, swing of at least 0.3 V). An
+       unproven lock prints a failing value and exits 0.
+     - Not built yet. The free and quad benches come with step 4, the lock
+       bench with step 7.
+   * - DR-4
+     - Lock edges from slow ramps are 57 % too far out at 1 MHz/ns, and a
+       ramp accurate to 10 % takes 82 min per corner.
+     - high
+     - Edges come from static runs at fixed frequency, searched by bisection.
+       They are compared once with a slow slip test outside CI.
+     - Not built yet. The lock bench comes with step 7, rows
+       ``ilfd:spec:lock_low_edge`` and ``ilfd:spec:lock_high_edge``.
+   * - DR-5
+     - A two-terminal spiral model fails the kit's LVS on a correct layout,
+       and an extraction without the spiral metal fails every post-layout
+       row.
+     - high
+     - The spiral model has the kit's terminals (p, m, sub for
+       ``inductor2``). The extracted netlist keeps Magic's spiral capacitance
+       and uses the model with ``cox=0``.
+     - In part. The test ``test_ilfd_core_holds_only_kit_devices`` holds the
+       schematic ``inductor2`` on the kit's terminals, and
+       ``models/spiral.lib`` carries ``cox``. The spiral through
+       ``signoff run --only pex`` and the capacitance comparison come with
+       step 2, row ``scope:model:spiral``.
+   * - DR-6
+     - No target builds the extraction, so a fresh clone fails every row. A
+       fault built by ``make`` re-sizes and the fault vanishes.
+     - high
+     - ``make test`` depends on the netlists and the GDS, never on sizing.
+       Rendered netlists are held equal to their sources by ``[[rebuilt]]``.
+       Each fault builds with ``make netlist gds extract``.
+     - In part. ``make test`` renders into ``build/netlist/`` and signoff's
+       ``[[rebuilt]]`` entries hold the committed netlists equal to it
+       (every ``signoff run``). ``make extract`` comes with the own
+       extraction (step 9), the fault builds with step 10.
+   * - DR-7
+     - With M9 shrunk no zero crossing exists, the free bench's frequency
+       measure fails and the run is void instead of failing.
+     - medium
+     - The swing is the peak over a fixed late window, independent of f0.
+       A dead core prints a swing near 0 and exits 0.
+     - Not built yet. The free bench comes with step 4, row
+       ``ilfd:spec:startup_swing``.
+   * - DR-8
+     - A 0.3 % coupling between one I and one Q spiral gives 4.2 deg of
+       phase error, and the extracted netlist has no coupling at all.
+     - high
+     - The floorplan cancels the I-Q coupling by symmetry. The mutual
+       inductance of every spiral pair is written as K elements into the
+       extracted netlist.
+     - In part. In the core's own wiring the differential I-Q capacitance
+       is 0.086 fF (``signoff extract signoff/ilfd.toml qvco_core``, then
+       ``python -m dapsize.layout.iq_coupling``, layout of commit e51ab36).
+       The coupling sum comes with step 2, the floorplan with step 5, row
+       ``scope:layout:spirals_symmetry``.
+   * - DR-9
+     - The kit's corners leave the spiral metal typical. A core at 0.33 V
+       swing at ss would give 0.25 to 0.29 V with real metal loss.
+     - high
+     - The locked corners set ``spiral_rsh`` and ``spiral_cscale``, and the
+       model reads them.
+     - In part. ``models/spiral.lib`` has no default for either parameter,
+       so a deck without them stops (run N of *First hand sizing*). Its R at
+       11.25 GHz is 3.24, 3.88 and 4.49 ohm at ff, tt and ss (run S). The
+       pytest corner cases come with step 2.
+   * - DR-10
+     - The plan's benches added to about 51 us of extracted transient, hours
+       on 2 cores.
+     - medium
+     - The bench budget is counted in extracted ns from a measured cost per
+       ns. The own extraction merges fingers.
+     - Measured by ``make budget`` (*Simulation budget*). The own extraction
+       comes with step 9, row ``scope:layout:extraction``.
+   * - DR-11
+     - One periodogram bin scatters about 5.6 dB, so the phase-noise row
+       needs 10 h of extracted transient.
+     - medium
+     - The input-to-output phase transfer is taken from one record of about
+       2 us.
+     - Not built yet. The pn bench comes with step 10, row
+       ``ilfd:goals:*``.
+   * - DR-12
+     - The first step bundled the skeleton, sizing, layout and CI, too much
+       for one step.
+     - low
+     - The order of work is split into steps of about three hours each.
+     - The plan's Section 11. The first step landed as one change.
+
+3. Second review of the plan (cases 1 to 5)
+===========================================
+
+The second review read the plan and the specification for five cases. Each
+was run where a short schematic run of one block could show it. The decks
+are under ``benches/review/`` and run on the first hand sizing from
+``build/review/run`` (the kit's ``.spiceinit``, PDK=ihp-sg13g2) as
+``ngspice -b ../../../benches/review/DECK.spice``. The cases and their state
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 27 8 29 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - SR-1
+     - Lead and route inductance is missing from the extracted netlist, so
+       every post-layout band figure runs high.
+     - high
+     - The own extraction carries the self and mutual inductance of the
+       spiral leads, output routes, VDD returns and the RFIN to node A line.
+     - Run ``route_l_tt``. 31 pH of route moves f0 at tt, VTUNE 0.6 V from
+       11.931 to 11.508 GHz, -3.55 % (formula -3.80 %). The case holds. The
+       rule stands in row ``scope:layout:extraction`` (step 9).
+   * - SR-2
+     - A second quadrature mode can ship, because a free run from one start
+       cannot tell which sequence is stable.
+     - high
+     - The free bench starts from each quadrature sequence at full amplitude
+       at each corner and both VTUNE ends, and prints swing 0 unless both
+       settle to the designed one.
+     - Runs ``quad_start_tt`` and ``quad_start_ff`` (phased kicks of 72 fC,
+       60 ns). From the Q-leading start the core returns to the designed
+       Q-lagging sequence within 5 to 10 ns at tt (VTUNE 0 and 1.2 V) and ff
+       (VTUNE 0). At ff, VTUNE 1.2 V neither start reaches quadrature (347
+       and 192 deg). The rule stands in row ``scope:proof:corners`` (step 4),
+       the loss at ff in ``ilfd:spec:phase_error_centre``.
+   * - SR-3
+     - Lock edges are extrapolated from Adler's relation instead of being
+       proven.
+     - high
+     - An edge is the outermost frequency whose static run is proven locked,
+       and that run counts in the phase error and imbalance.
+     - Not built yet. The rule stands in the lock-edge, range, phase-error
+       and imbalance rows (step 7).
+   * - SR-4
+     - ``cox=0`` drops the spiral's capacitance corner and substrate loss.
+     - low
+     - The own extraction scales each spiral's capacitance by
+       ``spiral_cscale`` and returns it through the model's substrate
+       network.
+     - Runs ``cox_plain_tt`` and ``cox_plain_ss``. With the model's own 2.9 fF
+       per end the shift is -0.13 % (tt) and -0.11 % (ss) in f0 and +0.1 and
+       +0.4 mV in swing, so the case is not shown with the present model.
+       Magic's capacitance of a drawn spiral comes with step 2, and the rule
+       stands in row ``scope:layout:extraction``.
+   * - SR-5
+     - ``buffer_offset``, the imbalance and the phase error are signed
+       figures with only a maximum, so a negative value passes.
+     - medium
+     - Each figure is the magnitude taken after the signed error is formed.
+       A negative case just past each limit is among the tests.
+     - Not built yet. The rule stands in the ``buffer_offset``, phase-error
+       and imbalance rows (steps 4 and 7, Release 3).
+
+4. Second round: the tank and floorplan change (TR-1 to TR-5)
+=============================================================
+
+The second round read the changed sections of the plan (tank choice, field
+check, mode discrimination, tank coupling, input match, budgets). Its
+findings and their state are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 27 8 29 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - TR-1
+     - No single remedy holds an ``inductor3`` pair's I-Q coupling inside
+       0.5 deg. A neutralising ``cap_cmim`` leaves about 22 % of the error
+       over the band and the corners.
+     - high
+     - Neutralisation only together with spacing, or an opposite mutual
+       inductance drawn and field-solved, or a symmetric four-spiral row.
+       Each is judged by the simulated phase error at ff, VTUNE 0 and at ss,
+       VTUNE 1.2 V.
+     - Not built yet. The tank study comes with step 5, rows
+       ``ilfd:spec:phase_error_centre`` and ``scope:layout:spirals_symmetry``.
+   * - TR-2
+     - The ratio of the two quadrature modes' margins does not separate held
+       from lost quadrature (first cut, run A: ratio 1.268 held at tt, 1.271
+       lost at ff).
+     - high
+     - The constraint is the other mode's absolute margin at ff at both
+       VTUNE ends (1.15 on present data, to be refitted). The coupling phase
+       shift is a sizing variable.
+     - Not built yet. The start-up model comes with step 3 and the refit
+       with step 6, row ``scope:model:startup``.
+   * - TR-3
+     - The plan's benches added to 8,580 ns, 96.5 min on 2 cores, past the
+       specification's 60-minute CI limit.
+     - medium
+     - CI ends within 60 min, designed for 45 min on 2 cores. The CI benches
+       are cut to about 4,150 extracted ns, with long forms outside CI.
+     - In part. ``.ci/run`` on a clean clone ends in about 80 s with no
+       bench yet. The bench costs are measured as each bench lands
+       (*Simulation budget*).
+   * - TR-4
+     - The match is chosen on a small-signal current that the channels
+       cannot carry. A linear predictor overstates the lock half-width about
+       2 times.
+     - medium
+     - The predictor caps the converted injection at a large-signal limit
+       fitted on simulation. The two match forms are compared by the
+       transient lock half-width at 0 dBm.
+     - Not built yet. The lock-range model comes with step 3 and the match
+       choice with step 5, row ``scope:model:lock_range``.
+   * - TR-5
+     - The field-check acceptance (5 % in L, 10 % in Q) is wider than the
+       band margins, so an accepted model can hide a failing band edge.
+     - high
+     - The accepted model error is carried into the sizing as fixed margins
+       (2.5 % per band edge at 5 % in L, Rp at ss by the Q error), or the
+       chosen geometry is field-solved and held tighter.
+     - Not built yet. The field check comes with step 5 and the margins
+       with step 6, rows ``ilfd:spec:lock_low_edge`` and
+       ``ilfd:spec:lock_high_edge``.

@@ -23,7 +23,7 @@ committed sizing files.
 Other targets: `make netlist` (re-render `cells/*/NAME.spice` and the budget
 decks after a sizing change), `make gds` (`build/gds/qvco_core.gds`), `make
 table`, and `make budget` (the cost per simulated ns of the extracted core,
-about three minutes; see `docs/budget.md`).
+a few minutes; see *Simulation budget*).
 
 ## What must be on the machine
 
@@ -46,8 +46,8 @@ about three minutes; see `docs/budget.md`).
     signoff/          ilfd.toml (configuration), ilfd.limits.toml (the locked
                       specification), pending (the open items)
     tests/            pytest
-    docs/             first sizing, simulation budget, the review table
+    doc/              First hand sizing, Simulation budget, the review table
 
 The plan of the project is *dapsize — design plan*; its design review is
-*Design review of the dapsize plan*. The state of each review finding is in
-`docs/review.md`.
+*Design review of the dapsize plan*. The state of each review finding, with
+the test or run that covers it, is in *Review table of dapsize*.
