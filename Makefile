@@ -1,10 +1,12 @@
-# dapsize: the front door. `make` is the main job, `make test` passes the tests.
-# Needs on PATH: ngspice, klayout, magic, netgen, signoff; the IHP SG13G2 kit
-# under $(PDK_ROOT)/ihp-sg13g2.
+# ----------------------------------------------------------------------
+# Makefile  Front door of dapsize
+# ----------------------------------------------------------------------
 
 PYTHON    ?= python3
 VENV      := .venv
 PY        := $(VENV)/bin/python
+
+# kit
 ifeq ($(strip $(PDK_ROOT)),)
 $(error PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2)
 endif
@@ -14,9 +16,9 @@ endif
 export PDK_ROOT
 export PDK := ihp-sg13g2
 
+# cells and their sources
 CELLS     := qvco_core ilfd_core
 SIZING    := $(foreach c,$(CELLS),cells/$(c)/sizing.json)
-NETLISTS  := $(foreach c,$(CELLS),cells/$(c)/$(c).spice)
 TEMPLATES := $(wildcard dapsize/templates/*.j2)
 GDS       := build/gds/qvco_core.gds
 
@@ -24,6 +26,7 @@ GDS       := build/gds/qvco_core.gds
 
 all: netlist gds table
 
+# Python environment
 $(VENV)/.installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(PY) -m pip install -q --upgrade pip
@@ -32,37 +35,42 @@ $(VENV)/.installed: pyproject.toml
 
 venv: $(VENV)/.installed
 
-# Rendered schematics (committed; signoff's [[rebuilt]] keeps them equal to the sources).
+# committed schematics and budget decks
 netlist: $(VENV)/.installed
 	$(PY) -m dapsize netlist
 
+# layout
 $(GDS): $(VENV)/.installed cells/qvco_core/sizing.json $(wildcard dapsize/layout/*.py) $(wildcard tech/sg13g2/*)
 	$(PY) -m dapsize.layout qvco_core
 
 gds: $(GDS)
 
+# sizing table
 table: $(VENV)/.installed
 	$(PY) -m dapsize table
 
+# scratch render for the rebuilt check
 build/netlist/.rendered: $(VENV)/.installed $(SIZING) $(TEMPLATES) dapsize/netlist.py dapsize/sizing.py
 	$(PY) -m dapsize netlist --out build/netlist
 	touch $@
 
-# The tests never re-size and never rewrite a committed file: the netlists are
-# rendered into build/netlist/, and signoff holds the committed ones equal to them.
+# Never re-size and never rewrite a committed file in the tests, because
+# signoff holds the committed netlists equal to the ones in build/netlist/.
 test: build/netlist/.rendered gds
 	$(PY) -m pytest -q
 	signoff run signoff/ilfd.toml
 
+# sign-off alone
 signoff: build/netlist/.rendered gds
 	signoff run signoff/ilfd.toml
 
-# Cost per simulated ns (Simulation budget): one 30 ns transient of qvco_core
-# with its tank, on signoff's extraction and on the schematic, one ngspice
-# thread each, run one after the other in build/budget/.
+# signoff's extraction
 build/extracted/qvco_core.spice: $(GDS) cells/qvco_core/qvco_core.spice
 	signoff extract signoff/ilfd.toml qvco_core
 
+# Cost per simulated ns, schematic then extraction
+# Run the two decks one after the other, one ngspice thread each, so that
+# neither run loads the other's timing.
 budget: build/netlist/.rendered build/extracted/qvco_core.spice
 	rm -rf build/budget && mkdir -p build/budget
 	{ cat $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit; \

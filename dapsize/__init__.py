@@ -1,3 +1,5 @@
-"""dapsize: sizing, drawing and proof of injection-locked frequency dividers on IHP SG13G2."""
+# ----------------------------------------------------------------------
+# __init__.py  Sizing, layout and proof of SG13G2 ILFDs
+# ----------------------------------------------------------------------
 
 __version__ = "0.1.0"

@@ -1,4 +1,6 @@
-"""The dapsize command: `dapsize netlist`, `dapsize table`."""
+# ----------------------------------------------------------------------
+# cli.py  The dapsize netlist and table commands
+# ----------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -8,7 +10,7 @@ from pathlib import Path
 
 from . import netlist, sizing
 
-# Instances of each device group, with the reference paper's names.
+# Instances of each group (reference paper's names)
 INSTANCES = {
     "core": "M1 M2 M3 M4",
     "coupling": "M5 M6 M7 M8",
@@ -50,7 +52,7 @@ def table(root: Path = netlist.ROOT) -> str:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="dapsize", description=__doc__)
+    ap = argparse.ArgumentParser(prog="dapsize", description="Render the cell netlists and print the sizing table")
     sub = ap.add_subparsers(dest="cmd", required=True)
     nl = sub.add_parser("netlist", help="render cells/*/NAME.spice from their sizing files")
     nl.add_argument("--out", help="write into this folder instead of cells/NAME/")

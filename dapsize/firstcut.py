@@ -1,57 +1,46 @@
-"""First-cut hand numbers for the divider's tank (docs/first-sizing.md).
-
-A short calculation, not the predictor of Section 3 of the plan: each function
-states its equation and source. Lengths are in um, inductance in pH, unless a
-name says otherwise.
-
-Sources:
-- Modified Wheeler expression for an octagonal spiral: *Simple Accurate
-  Expressions for Planar Spiral Inductances*, Sec. II (K1 = 2.25, K2 = 3.55).
-- Partial self-inductance of a straight rectangular bar and mutual inductance
-  of two parallel filaments: *Inductance Calculations* (Grover), the straight
-  conductor formulas, as used in *Design of Planar Rectangular Microelectronic
-  Inductors* (Greenhouse), Sec. II.
-- Microstrip: *Equations for Microstrip Circuit Design* (Hammerstad), Sec. 2.
-- Skin effect, series R, oxide and substrate branches of the spiral pi model:
-  *Physical Modeling of Spiral Inductors on Silicon* (Yue, Wong), Sec. II;
-  here with the current in a skin layer on both broad faces of the strip.
-- Process numbers: *SG13G2 Process Specification*, Sec. 1.1 (Fig. 1.1.1 and
-  1.1.2: permittivities, substrate layers), 2.13 (sheet resistances, RSBLK),
-  2.14 (TopVia2 resistance), 2.16 (layer thicknesses).
-- Spiral geometry (d is the inner diameter, flat to flat; nr_r full turns,
-  the first the innermost; for nr_r >= 2 the leads are TopMetal1 and each
-  crossing has a TopMetal1 underpass with TopVia2 arrays at both ends): the
-  kit's inductor2 PCell code (SG13_dev library).
-
-Run `python -m dapsize.firstcut` for the table of docs/first-sizing.md.
-"""
+# ----------------------------------------------------------------------
+# firstcut.py  First-cut hand numbers of the divider's tank
+# ----------------------------------------------------------------------
+# Lengths are in um and inductances in pH unless a name says otherwise.
 
 from __future__ import annotations
 
 import math
 
-MU0 = 4e-7 * math.pi
+# ----------------------------------------------------------------------
+# Constants and process numbers
+# ----------------------------------------------------------------------
+
+# Physical constants
+MU0  = 4e-7 * math.pi
 EPS0 = 8.8541878128e-12
-C0 = 299792458.0
+C0   = 299792458.0
 
 # SG13G2 Process Specification, Sec. 2.13 (target values)
-RSH_TM2 = 0.011      # ohm/sq, RSTM2 (min 0.0075, max 0.0145)
-RSH_TM1 = 0.018      # ohm/sq, RSTM1 (min 0.015, max 0.021)
-RHO_SUB_OHM_M = 0.50  # RSBLK 50 ohm cm
+RSH_TM2       = 0.011   # ohm/sq, RSTM2 (min 0.0075, max 0.0145)
+RSH_TM1       = 0.018   # ohm/sq, RSTM1 (min 0.015, max 0.021)
+RHO_SUB_OHM_M = 0.50    # RSBLK 50 ohm cm
+
 # Sec. 2.14
-R_TV2 = 1.1          # ohm per TopVia2 (RTV2)
-# Sec. 2.16 (nm): the stack under TopMetal2, no metal drawn under a spiral
-T_TM2_UM = 3.0       # TTM2
-T_TM1_UM = 2.0       # TTM1
+R_TV2 = 1.1             # ohm per TopVia2 (RTV2)
+
+# Sec. 2.16, stack under TopMetal2 in nm (no metal drawn under a spiral)
+T_TM2_UM    = 3.0       # TTM2
+T_TM1_UM    = 2.0       # TTM1
 T_OX_TM2_UM = (400 + 640 + 420 + 4 * 540 + 4 * 490 + 850 + 2000 + 2800) / 1000.0  # TSTI..TILTM2 = 11.23
 T_M1_TOP_UM = (400 + 640 + 420) / 1000.0
-# Sec. 1.1, Fig. 1.1.1 / 1.1.2
+
+# Sec. 1.1, Fig. 1.1.1 and 1.1.2
 EPS_OX = 4.1
 EPS_SI = 11.9
 
-# the kit PCell's grid for its own rounding (GridFix), um
+# PCell rounding grid (GridFix), um
 PCELL_GRID = 0.005
 
+
+# ----------------------------------------------------------------------
+# Spiral geometry
+# ----------------------------------------------------------------------
 
 def gridfix(x: float) -> float:
     """The PCell's GridFix: floor to the 5 nm grid (epsilon 0.001 of a grid)."""
@@ -69,7 +58,11 @@ def pcell_dmin_um(w: float, s: float, nr: int) -> float:
 
 
 def geometry(w: float, s: float, d: float, nr: int) -> dict:
-    """Octagon geometry of the PCell.
+    """Octagon geometry of the kit's inductor2 PCell (SG13_dev), from its PCell code.
+
+    d is the inner diameter, flat to flat; nr full turns, the first the innermost.
+    For nr >= 2 the leads are TopMetal1 and each crossing has a TopMetal1
+    underpass with TopVia2 arrays at both ends.
 
     d_in = max(d, dmin); d_out = d_in + 2 nr w + 2 (nr - 1) s + 0.02 (nr - 1) (flat to flat);
     turn k centreline diameter D_k = d_in + w + 2 k (w + s), octagon perimeter
@@ -101,22 +94,30 @@ def geometry(w: float, s: float, d: float, nr: int) -> dict:
     }
 
 
+# ----------------------------------------------------------------------
+# Inductance
+# ----------------------------------------------------------------------
+
 def wheeler_octagon_ph(d_in: float, d_out: float, n: int) -> float:
     """L = K1 mu0 n^2 d_avg / (1 + K2 rho), d_avg = (d_out + d_in)/2,
-    rho = (d_out - d_in)/(d_out + d_in), octagon K1 = 2.25, K2 = 3.55."""
+    rho = (d_out - d_in)/(d_out + d_in), octagon K1 = 2.25, K2 = 3.55.
+    Simple Accurate Expressions for Planar Spiral Inductances, Sec. II."""
     d_avg = 0.5 * (d_out + d_in) * 1e-6
     rho = (d_out - d_in) / (d_out + d_in)
     return 2.25 * MU0 * n * n * d_avg / (1 + 3.55 * rho) * 1e12
 
 
 def bar_self_ph(l: float, w: float, t: float) -> float:
-    """Partial self-inductance of a bar: mu0 l / 2pi [ln(2l/(w+t)) + 0.5 + 0.2235 (w+t)/l]."""
+    """Partial self-inductance of a bar: mu0 l / 2pi [ln(2l/(w+t)) + 0.5 + 0.2235 (w+t)/l].
+    Inductance Calculations (Grover), straight conductors, as used in
+    Design of Planar Rectangular Microelectronic Inductors (Greenhouse), Sec. II."""
     return MU0 * l * 1e-6 / (2 * math.pi) * (math.log(2 * l / (w + t)) + 0.5 + 0.2235 * (w + t) / l) * 1e12
 
 
 def filament_mutual_ph(l: float, dist: float) -> float:
     """Mutual inductance of two parallel filaments of length l at distance D:
-    mu0 l / 2pi [ln(l/D + sqrt(1 + l^2/D^2)) - sqrt(1 + D^2/l^2) + D/l]."""
+    mu0 l / 2pi [ln(l/D + sqrt(1 + l^2/D^2)) - sqrt(1 + D^2/l^2) + D/l].
+    Inductance Calculations (Grover), straight conductors."""
     q = l / dist
     return MU0 * l * 1e-6 / (2 * math.pi) * (math.log(q + math.sqrt(1 + q * q)) - math.sqrt(1 + 1 / (q * q)) + 1 / q) * 1e12
 
@@ -129,15 +130,20 @@ def lead_pair_ph(l: float, w: float, t: float, dist: float) -> float:
 def microstrip_ph_per_um(w: float, h: float, eps_r: float = EPS_OX) -> float:
     """Narrow microstrip (w/h <= 1): Z0 = 60/sqrt(eps_e) ln(8h/w + w/4h),
     eps_e = (er+1)/2 + (er-1)/2 [(1 + 12 h/w)^-1/2 + 0.04 (1 - w/h)^2];
-    L' = Z0 sqrt(eps_e) / c."""
+    L' = Z0 sqrt(eps_e) / c. Equations for Microstrip Circuit Design (Hammerstad), Sec. 2."""
     ee = (eps_r + 1) / 2 + (eps_r - 1) / 2 * ((1 + 12 * h / w) ** -0.5 + 0.04 * (1 - w / h) ** 2)
     z0 = 60 / math.sqrt(ee) * math.log(8 * h / w + w / (4 * h))
     return z0 * math.sqrt(ee) / C0 * 1e-6 * 1e12
 
 
+# ----------------------------------------------------------------------
+# Pi model and tank
+# ----------------------------------------------------------------------
+
 def skin_factor(rsh: float, t_um: float, f: float) -> float:
     """R_ac / R_dc with the current in a skin layer on both broad faces:
-    delta = sqrt(rho / (pi f mu0)), rho = Rsh t; factor = (t/2delta) / (1 - exp(-t/2delta))."""
+    delta = sqrt(rho / (pi f mu0)), rho = Rsh t; factor = (t/2delta) / (1 - exp(-t/2delta)).
+    Physical Modeling of Spiral Inductors on Silicon (Yue, Wong), Sec. II."""
     rho = rsh * t_um * 1e-6
     delta = math.sqrt(rho / (math.pi * f * MU0)) * 1e6
     x = t_um / (2 * delta)
@@ -152,6 +158,8 @@ def spiral(w: float, s: float, d: float, nr: int, f: float = 11.25e9,
     + via arrays (R_TV2 / vias per array); Cox = cscale eps0 eps_ox A / t_ox (A = trace length x w),
     Csub = eps0 eps_si A / h_sub, Rsub = rho_sub h_sub / A (h_sub a stated effective depth).
     TopMetal1 follows the TopMetal2 corner: Rsh_TM1 = 0.018 rsh / 0.011.
+    Series R, oxide and substrate branches: Physical Modeling of Spiral
+    Inductors on Silicon (Yue, Wong), Sec. II.
     """
     g = geometry(w, s, d, nr)
     l_turns = wheeler_octagon_ph(g["d_in_um"], g["d_out_um"], nr)
@@ -176,7 +184,8 @@ def spiral(w: float, s: float, d: float, nr: int, f: float = 11.25e9,
     r_sub = RHO_SUB_OHM_M * h_sub_um * 1e-6 / area
     l_h = (l_turns + l_leads) * 1e-12
     w0 = 2 * math.pi * f
-    # one end grounded (the tank: p on VDD): Z = (R + jwL) || (Cox/2 - (Rsub*2 || Csub/2))
+    # one end grounded (p on VDD in the tank)
+    # Z = (R + jwL) || (Cox/2 - (Rsub*2 || Csub/2))
     zs = complex(r_ac, w0 * l_h)
     yb = 1 / (1 / (1j * w0 * c_ox / 2) + 1 / (1 / (2 * r_sub) + 1j * w0 * c_sub / 2))
     z = 1 / (1 / zs + yb)
@@ -199,8 +208,12 @@ def route_ph(length_um: float, w_um: float) -> float:
     return length_um * microstrip_ph_per_um(w_um, T_OX_TM2_UM - T_M1_TOP_UM)
 
 
-# geometries drawn and found on the 5 nm grid by benches/sizing/spiral_grid.py; the first
-# row is the tank spiral, the last the match spiral L5 (the PCell default)
+# ----------------------------------------------------------------------
+# Candidates and printed table
+# ----------------------------------------------------------------------
+
+# Spirals drawn on the 5 nm grid (benches/sizing/spiral_grid.py)
+# First row the tank spiral, last row the match spiral L5 (PCell default)
 CANDIDATES = [(4, 2.1, 45, 2), (4.2, 2.1, 44, 2), (3.5, 2.1, 47, 2), (3, 2.1, 49, 2),
               (6, 2.1, 54, 1), (8, 2.1, 50, 1), (6, 2.1, 60, 2), (6, 3, 70, 2), (2, 2.1, 15.48, 1)]
 

@@ -1,10 +1,6 @@
-"""Render the cell schematics from their sizing files (Jinja2).
-
-`render_qvco_core` and `render_ilfd_core` turn `cells/NAME/sizing.json` into
-`cells/NAME/NAME.spice`; each rendered file says in its first line that it is
-generated and from what. Only kit devices appear; the spiral `inductor2`
-takes its model from `models/spiral.lib`.
-"""
+# ----------------------------------------------------------------------
+# netlist.py  Cell schematics rendered from their sizing files
+# ----------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -17,8 +13,7 @@ from . import sizing
 ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = Path(__file__).resolve().parent / "templates"
 
-# Port order of each cell, as in the plan (Section 1); qvco_core follows the
-# same order with node A in the place of RFIN and without VDD.
+# Port order of each cell
 PORTS = {
     "qvco_core": ["VSS", "A", "VTUNE", "IBIAS", "IP", "IM", "QP", "QM"],
     "ilfd_core": ["VDD", "VSS", "RFIN", "VTUNE", "IBIAS", "IP", "IM", "QP", "QM"],
@@ -80,8 +75,8 @@ def render_qvco_core(sizing_path, root: Path = ROOT) -> str:
 
 
 def render_ilfd_core(sizing_path, root: Path = ROOT) -> str:
-    """ilfd_core around qvco_core; the core's sizing file is named, relative
-    to the project root, by the key 'qvco_core'."""
+    """ilfd_core around qvco_core. The key 'qvco_core' names the core's sizing
+    file, relative to the project root."""
     sz = sizing.load(sizing_path)
     if sz["cell"] != "ilfd_core":
         raise sizing.SizingError(f"{sizing_path}: key 'cell' must be 'ilfd_core' for this netlist")
@@ -94,7 +89,7 @@ def render_ilfd_core(sizing_path, root: Path = ROOT) -> str:
 
 RENDER = {"qvco_core": render_qvco_core, "ilfd_core": render_ilfd_core}
 
-# Bench decks rendered from the sizing: deck name -> (template, view, core netlist).
+# Bench decks: name -> (template, view, core netlist)
 BENCHES = {
     "budget_schematic": ("budget.sp.j2", "schematic", "cells/qvco_core/qvco_core.spice"),
     "budget_extracted": ("budget.sp.j2", "extracted", "build/extracted/qvco_core.spice"),

@@ -1,8 +1,6 @@
-"""Sizing files: read and check `cells/NAME/sizing.json`.
-
-Every error names the file and the key that is wrong, so a garbled sizing
-file reads as a designer's mistake, never as a Python traceback.
-"""
+# ----------------------------------------------------------------------
+# sizing.py  Read and check the cells' sizing files
+# ----------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -10,11 +8,13 @@ import json
 from pathlib import Path
 
 
+# Every error names the file and the wrong key, so that a garbled sizing
+# file reads as a designer's mistake and not as a Python traceback.
 class SizingError(ValueError):
     """A sizing file that is missing, unreadable or incomplete."""
 
 
-# The keys each cell's sizing file must hold: device group -> numeric fields.
+# Keys of each cell's sizing file
 MOS = {"model": str, "w_um": float, "l_um": float, "ng": int}
 SCHEMA = {
     "qvco_core": {
@@ -37,7 +37,7 @@ SCHEMA = {
     },
 }
 
-# Kit device each group must name (the netlist and the layout draw these).
+# Kit device of each group
 MODELS = {
     "core": "sg13_lv_nmos", "coupling": "sg13_lv_nmos", "tail": "sg13_lv_nmos",
     "mirror": "sg13_lv_nmos", "varactor": "sg13_lv_pmos", "bias_r": "rppd",

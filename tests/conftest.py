@@ -1,3 +1,7 @@
+# ----------------------------------------------------------------------
+# conftest.py  Scratch copy of the cells for the tests
+# ----------------------------------------------------------------------
+
 import shutil
 from pathlib import Path
 

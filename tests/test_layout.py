@@ -1,9 +1,8 @@
-"""Layout of qvco_core (dapsize.layout): the GDS, its labels, the VCOs' mirror symmetry, bad input.
-
-The GDS is build/gds/qvco_core.gds when it is there (make gds writes it), else
-it is built once for the session. Tests that draw need KLayout and the kit
-($PDK_ROOT/ihp-sg13g2); DRC and LVS are signoff's (signoff run signoff/ilfd.toml).
-"""
+# ----------------------------------------------------------------------
+# test_layout.py  qvco_core layout, mirror symmetry and I-Q coupling
+# ----------------------------------------------------------------------
+# Tests that draw need KLayout and the kit under $PDK_ROOT/ihp-sg13g2.
+# DRC and LVS are left to signoff.
 
 import json
 import re
@@ -19,7 +18,8 @@ ROOT = Path(__file__).resolve().parent.parent
 GDS = ROOT / "build" / "gds" / "qvco_core.gds"
 
 
-
+# Use build/gds/qvco_core.gds when present (make gds writes it), else build it
+# once for the session.
 @pytest.fixture(scope="session")
 def gds():
     # No kit or no KLayout is a failure of the test (layout.build names what is missing), never a skip.
@@ -44,7 +44,7 @@ def top_texts(path):
     return ly, found
 
 
-# --- the drawn cell -----------------------------------------------------------
+# --- the drawn cell ---------------------------------------------------
 
 def test_top_cell_holds_every_port_label_on_metal(gds):
     t = tech.load("sg13g2")
@@ -100,7 +100,7 @@ def test_a_missing_device_is_a_mismatch():
     assert symmetry.mismatch({"M1": (0, 0, 10, 10), "M3": (11, 0, 21, 10)}, 10, {"M1": "M3"}) != []
 
 
-# --- another sizing ----------------------------------------------------------
+# --- another sizing ---------------------------------------------------
 
 def test_other_finger_counts_and_widths_draw_and_stay_mirrored(tmp_path):
     sz = json.loads((ROOT / "cells/qvco_core/sizing.json").read_text())
@@ -160,7 +160,7 @@ def test_a_fresh_build_keeps_the_mirror_and_the_labels(tmp_path):
     assert set(PORTS) <= set(found)
 
 
-# --- bad input ----------------------------------------------------------------
+# --- bad input --------------------------------------------------------
 
 def test_unknown_kit_fails_clearly():
     with pytest.raises(layout.LayoutError, match=r"unknown kit 'nokit'.*tech/nokit/nokit.yaml.*sg13g2"):
@@ -198,7 +198,7 @@ def test_missing_kit_folder_is_named(monkeypatch, tmp_path):
         layout.build("qvco_core")
 
 
-# --- the technology files ----------------------------------------------------
+# --- the technology files ---------------------------------------------
 
 def test_rule_values_are_the_kits():
     t = tech.load("sg13g2")
@@ -217,7 +217,7 @@ def test_no_machine_path_in_the_layout_sources():
                     assert bad not in text, f"{path.relative_to(ROOT)} names {bad}"
 
 
-# --- I-Q coupling of an extracted netlist ------------------------------------
+# --- I-Q coupling of an extracted netlist -----------------------------
 
 HAND = """* qvco_core, extracted by Magic (hand-written: the figures below are worked by hand)
 .subckt qvco_core VSS A VTUNE IBIAS IP IM QP QM

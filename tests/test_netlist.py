@@ -1,4 +1,6 @@
-"""Netlist rendering from the sizing files (dapsize.netlist, dapsize.sizing)."""
+# ----------------------------------------------------------------------
+# test_netlist.py  Netlist rendering from the sizing files
+# ----------------------------------------------------------------------
 
 import json
 import re

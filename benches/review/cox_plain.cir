@@ -1,20 +1,8 @@
-* cox_plain.cir: body of the second-review study of case 4 (cox=0 drops the spiral's
-* oxide capacitance corner and its substrate loss), included by cox_plain_tt.spice and
-* cox_plain_ss.spice (which set the kit corner and the spiral corner parameters).
-* A study deck, not a sign-off bench. Two free-running copies of the divider in one
-* netlist, VTUNE 0, set up as the first-sizing free-running check
-* (benches/sizing/free_tran.cir: 20 fF loads, RFIN on 50 ohm without signal, 50 uA
-* 0.2 ns differential kicks, window 20..30 ns):
-*   a  ilfd_core as rendered: spirals with cox=1, the oxide C (x spiral_cscale) through
-*      the model's substrate R/C network to VSS
-*   b  ilfd_core_study with spcox=0 and cplain = the model's own oxide C per end at
-*      spiral_cscale = 1 (2.935 fF: eps_ox x trace area / oxide stack / 2, the
-*      inductor2 expression for w=4u s=2.1u d=45u nr_r=2) as a plain capacitor from each
-*      spiral end straight to VSS: what an extraction that keeps the capacitance to
-*      substrate and sets cox=0 would give (not scaled with the corner)
-* Prints the model's oxide C per end in (a) at this corner, the plain C of (b), f0, the
-* differential amplitude of I and Q (half the peak-to-peak) over 20..30 ns and over
-* 28..30 ns (settling check), the phase by which Q leads I, and the differences b - a.
+*-----------------------------------------------------------------------
+* cox_plain.cir  Second-review case 4, cox=0 with plain C
+*-----------------------------------------------------------------------
+* cplain is the model's own oxide C per end at spiral_cscale = 1 for the tank
+* spiral (2.935 fF) and is not scaled with the corner.
 .include ../../cells/ilfd_core/ilfd_core.spice
 .include ../../models/spiral.lib
 .include ilfd_core_study.cir
@@ -24,13 +12,17 @@
 VDD vdd 0 dc {vdd}
 VTUNE vtune 0 dc {vtune}
 
+* a: ilfd_core as rendered, spirals with cox=1
 IBA vdd iba dc {ibias}
 XA vdd 0 rfina vtune iba ipa ima qpa qma ilfd_core
+* b: study copy, cox=0 and a plain C from each spiral end to VSS
 IBB vdd ibb dc {ibias}
 XB vdd 0 rfinb vtune ibb ipb imb qpb qmb ilfd_core_study spcox=0 cplain={cplain}
 
+* RFIN ports without signal
 RSA rfina 0 50
 RSB rfinb 0 50
+* next-stage loads, 20 fF per output
 CLIPA ipa 0 20f
 CLIMA ima 0 20f
 CLQPA qpa 0 20f
@@ -39,6 +31,7 @@ CLIPB ipb 0 20f
 CLIMB imb 0 20f
 CLQPB qpb 0 20f
 CLQMB qmb 0 20f
+* start kicks, 50 uA for 0.2 ns
 IKIA ipa ima pulse(0 50u 0.1n 10p 10p 0.2n 1)
 IKQA qpa qma pulse(0 50u 0.12n 10p 10p 0.2n 1)
 IKIB ipb imb pulse(0 50u 0.1n 10p 10p 0.2n 1)
@@ -49,6 +42,7 @@ set noaskquit
 set num_threads=1
 save ipa ima qpa qma ipb imb qpb qmb
 tran 1p 30n 0 1p
+* oxide C per end in a and b, plain C in b
 let cox_a = @c.xa.xl1.c1[capacitance]
 let cox_b = @c.xb.xl1.c1[capacitance]
 let cplain_b = @c.xb.cxm1[capacitance]
@@ -56,6 +50,7 @@ echo "a_cox_per_end_farad = $&cox_a"
 echo "b_cox_per_end_farad = $&cox_b"
 echo "b_cplain_per_end_farad = $&cplain_b"
 foreach n a b
+*   f0, swings and Q phase in 20..30 ns, I swing in 28..30 ns to check settling
   let vi = v(ip$n) - v(im$n)
   let vq = v(qp$n) - v(qm$n)
   meas tran t1 when vi=0 rise=1 from=20n
@@ -80,6 +75,7 @@ foreach n a b
   echo "{$n}_swing_i_28_30ns_v = $&swing_i_late"
   echo "{$n}_phase_q_deg = $&phase_q_deg"
 end
+* b against a
 let df_pct = (f0_b/f0_a - 1)*100
 let dswing_v = sw_b - sw_a
 let dswing_pct = (sw_b/sw_a - 1)*100

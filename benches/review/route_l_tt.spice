@@ -1,23 +1,13 @@
-* route_l_tt: second review, case 1 (lead and route inductance): free-running f0 of ilfd_core at tt, VTUNE 0.6 V, without and with the route
-* A study deck, not a sign-off bench. Run from build/review/run (holding the kit's
-* .spiceinit) with PDK=ihp-sg13g2:
+*-----------------------------------------------------------------------
+* route_l_tt.spice  Second-review case 1, route inductance at tt
+*-----------------------------------------------------------------------
+* Run in build/review/run with the kit's .spiceinit and PDK=ihp-sg13g2:
 *   ngspice -b ../../../benches/review/route_l_tt.spice
-* Three free-running copies of the divider in one netlist, set up as the first-sizing
-* free-running check (benches/sizing/free_tran.cir: 20 fF loads, RFIN on 50 ohm without
-* signal, 50 uA 0.2 ns differential kicks, window 20..30 ns):
-*   n1  ilfd_core as rendered: spiral m pins on the outputs (no route; the spiral
-*       model holds the PCell leads)
-*   n2  ilfd_core_study, lroute = 31 pH: an ideal series L from each spiral's m pin to
-*       its output, a bench-only stand-in for the 60 um TopMetal2 route the first
-*       sizing assumed ("First hand sizing of the divider (first cut)", Sec. 1, "Route
-*       from the spiral pin to the core drains")
-*   n3  ilfd_core_study, lroute = 0: must equal n1 (check of the study copy)
-* Prints f0, swings and phase per copy, and the f0 shift of n2 against n1 in %, beside
-* the first sizing's formula estimate 3.8 % (sqrt(429.7/398.8) - 1).
+* kit corner
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
-* spiral corner parameters as set by the locked limits for tt
+* spiral corner, locked limits
 .param spiral_rsh=0.011 spiral_cscale=1.0
 .include ../../cells/ilfd_core/ilfd_core.spice
 .include ../../models/spiral.lib
@@ -28,16 +18,23 @@
 VDD vdd 0 dc {vdd}
 VTUNE vtune 0 dc {vtune}
 
+* n1: ilfd_core as rendered, the spiral model holds the PCell leads
 IB1 vdd ib1 dc {ibias}
 X1 vdd 0 rfin1 vtune ib1 ip1 im1 qp1 qm1 ilfd_core
+* n2: study copy with an ideal route L from each spiral's m pin to its output
+* lroute = 31 pH stands for the 60 um TopMetal2 route that First hand sizing,
+* Section 1, assumes.
 IB2 vdd ib2 dc {ibias}
 X2 vdd 0 rfin2 vtune ib2 ip2 im2 qp2 qm2 ilfd_core_study lroute={lroute}
+* n3: study copy without route, must equal n1
 IB3 vdd ib3 dc {ibias}
 X3 vdd 0 rfin3 vtune ib3 ip3 im3 qp3 qm3 ilfd_core_study lroute=0
 
+* RFIN ports without signal
 RS1 rfin1 0 50
 RS2 rfin2 0 50
 RS3 rfin3 0 50
+* next-stage loads, 20 fF per output
 CLIP1 ip1 0 20f
 CLIM1 im1 0 20f
 CLQP1 qp1 0 20f
@@ -50,6 +47,7 @@ CLIP3 ip3 0 20f
 CLIM3 im3 0 20f
 CLQP3 qp3 0 20f
 CLQM3 qm3 0 20f
+* start kicks, 50 uA for 0.2 ns
 IKI1 ip1 im1 pulse(0 50u 0.1n 10p 10p 0.2n 1)
 IKQ1 qp1 qm1 pulse(0 50u 0.12n 10p 10p 0.2n 1)
 IKI2 ip2 im2 pulse(0 50u 0.1n 10p 10p 0.2n 1)
@@ -63,6 +61,7 @@ set num_threads=1
 save ip1 im1 qp1 qm1 ip2 im2 qp2 qm2 ip3 im3 qp3 qm3
 tran 1p 30n 0 1p
 foreach n 1 2 3
+*   f0, swings and Q phase in 20..30 ns
   let vi = v(ip$n) - v(im$n)
   let vq = v(qp$n) - v(qm$n)
   meas tran t1 when vi=0 rise=1 from=20n
@@ -82,6 +81,7 @@ foreach n 1 2 3
   echo "n{$n}_swing_q_v = $&swing_q"
   echo "n{$n}_phase_q_deg = $&phase_q_deg"
 end
+* f0 shift of n2 and n3 against n1, and the formula estimate
 let shift_pct = (f0_ghz_2/f0_ghz_1 - 1)*100
 let copy_check_pct = (f0_ghz_3/f0_ghz_1 - 1)*100
 let formula_pct = -(sqrt(429.7/398.8) - 1)*100

@@ -1,19 +1,8 @@
-* core_ac.cir: body of the first-sizing operating-point and small-signal bench,
-* included by core_ac_tt.spice, core_ac_ff.spice, core_ac_ss.spice (which set the
-* kit corner and the spiral corner parameters). Cells as rendered from their sizing files.
-*
-* X1: ilfd_core, its four outputs held by ideal sources at DC VDD with AC drive in the
-*     quadrature mode (IP 0, IM 180, QP +90 or -90, QM opposite): Y1 = -I/V at IP is the
-*     admittance of the whole tank node (spirals, fixed caps, core, varactors, and the
-*     20 fF next-stage load) in that mode.
-*     RFIN: the 50 ohm port (VRF behind 50 ohm); in the 45 GHz run VRF carries 0.632 V, the
-*     open-circuit amplitude of 0 dBm available from 50 ohm, through C1 and L5 into node A.
-* X2: qvco_core alone, outputs held the same way: Y2 = the core's admittance (pairs,
-*     coupling, varactors); the tank's is Y1 - Y2. Node A of X2 gets a 1 A AC probe in
-*     a separate run (outputs AC-grounded) for its impedance at 45 GHz.
-* Oscillation (small signal): Im(Y1) = 0 gives f_osc; margin = (gds1 + gds5 - Re Y2) /
-* (Re(Y1 - Y2) + gds1 + gds5): the core pair's gm over the tank loss plus the drain
-* conductances of M1 and M5 at IP.
+*-----------------------------------------------------------------------
+* core_ac.cir  Core operating point, node A and mode admittances
+*-----------------------------------------------------------------------
+* Y1 at IP of X1 is the admittance of the whole tank node in the quadrature mode,
+* Y2 at IP of X2 that of the core alone, so the tank's is Y1 - Y2.
 .include ../../cells/ilfd_core/ilfd_core.spice
 .include ../../models/spiral.lib
 
@@ -22,34 +11,38 @@
 VDD vdd 0 dc {vdd}
 VTUNE vtune 0 dc {vtune}
 
-* --- X1: ilfd_core, outputs driven -------------------------------------------------
+* --- X1, ilfd_core with its outputs driven ----------------------------
 IB1 vdd ib1 dc {ibias}
 X1 vdd 0 rfin1 vtune ib1 ip1 im1 qp1 qm1 ilfd_core
+* RFIN port, 50 ohm
 RS1 rfin1 rf1 50
 VRF rf1 0 dc 0 ac 0
+* outputs at DC VDD, AC in the quadrature mode
 VIP1 ip1 0 dc {vdd} ac 1 0
 VIM1 im1 0 dc {vdd} ac 1 180
 VQP1 qp1 0 dc {vdd} ac 1 90
 VQM1 qm1 0 dc {vdd} ac 1 270
-* next-stage model: 20 fF per output (plan, Section 1)
+* next-stage loads, 20 fF per output
 CLIP1 ip1 0 20f
 CLIM1 im1 0 20f
 CLQP1 qp1 0 20f
 CLQM1 qm1 0 20f
 
-* --- X2: qvco_core alone, outputs driven --------------------------------------------
+* --- X2, qvco_core alone with its outputs driven ----------------------
 IB2 vdd ib2 dc {ibias}
 X2 0 a2 vtune ib2 ip2 im2 qp2 qm2 qvco_core
+* outputs at DC VDD, AC in the quadrature mode
 VIP2 ip2 0 dc {vdd} ac 1 0
 VIM2 im2 0 dc {vdd} ac 1 180
 VQP2 qp2 0 dc {vdd} ac 1 90
 VQM2 qm2 0 dc {vdd} ac 1 270
+* node A probe, driven in its own run
 IA2 0 a2 dc 0 ac 0
 
 .control
 set noaskquit
 set num_threads=1
-* ---- operating point (X2: the core as in the cell) ----
+* --- operating point of X2 --------------------------------------------
 op
 let vA = v(a2)
 let itail = @n.x2.xm9.nsg13_lv_nmos[ids]
@@ -91,8 +84,9 @@ echo "op_m = $&m_ratio"
 echo "op_power_mw = $&p_mw"
 set gdsd_v = "$&gdsd"
 
-* ---- node A impedance at 45 GHz (outputs AC-grounded by their sources) ----
-* X2: 1 A into node A; X1: the 0 dBm port through C1 and L5
+* --- node A impedance at 45 GHz ---------------------------------------
+* outputs AC-grounded, 1 A into node A of X2, the port into RFIN of X1
+* VRF 0.6325 V is the open-circuit amplitude of 0 dBm available from 50 ohm.
 alter vip2 ac = 0
 alter vim2 ac = 0
 alter vqp2 ac = 0
@@ -104,6 +98,7 @@ alter vqp1 ac = 0
 alter vqm1 ac = 0
 alter vrf ac = 0.6325
 ac lin 1 45e9 45e9
+* input impedance and current of X1
 let iin = -i(vrf)
 let zin = v(rfin1)/iin
 let gam = abs((zin - 50)/(zin + 50))
@@ -116,6 +111,7 @@ echo "rf_zin_im_ohm = $&zin_im"
 echo "rf_gamma = $&gam"
 echo "rf_iin_ma = $&iin_ma"
 echo "rf_va_mv = $&va_mv"
+* node A of X2
 let za = v(a2)
 let za_re = real(za)
 let za_im = imag(za)
@@ -127,6 +123,7 @@ echo "a_z_im_ohm = $&za_im"
 echo "a_c_ff = $&ca_ff"
 echo "a_g_ms = $&ga_ms"
 destroy all
+* outputs driven again
 alter vip2 ac = 1
 alter vim2 ac = 1
 alter vqp2 ac = 1
@@ -138,7 +135,8 @@ alter vqp1 ac = 1
 alter vqm1 ac = 1
 alter vrf ac = 0
 
-* ---- quadrature-mode admittance, Q leading (+90) then Q lagging (-90) ----
+* --- quadrature-mode admittance ---------------------------------------
+* Q leading (+90), then Q lagging (-90)
 foreach qph 90 -90
   alter vqp1 acphase = $qph
   alter vqm1 acphase = $qph + 180
@@ -154,6 +152,7 @@ foreach qph 90 -90
     let g2 = real(y2)
     let gt = g1 - g2
     let c2 = imag(y2)/(2*pi*frequency)
+*   f_osc where Im(Y1) = 0
     meas ac fosc when b1=0 cross=1
     meas ac g1_at find g1 at=fosc
     meas ac g2_at find g2 at=fosc
@@ -161,6 +160,7 @@ foreach qph 90 -90
     meas ac c2_at find c2 at=fosc
     let fosc_ghz = fosc/1e9
     let ct_ff = c2_at*1e15
+*   margin, core gm over the tank loss plus gds of M1 and M5
     let gloss = gt_at + $gdsd_v
     let margin = ($gdsd_v - g2_at)/gloss
     let rp = 1/gt_at

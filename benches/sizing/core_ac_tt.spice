@@ -1,10 +1,13 @@
-* core_ac_tt: first-sizing op and small-signal bench of the divider core at tt
-* Run from a folder under build/sizing/ holding the kit's .spiceinit, with PDK=ihp-sg13g2:
+*-----------------------------------------------------------------------
+* core_ac_tt.spice  Core operating point and admittances at tt
+*-----------------------------------------------------------------------
+* Run in build/sizing/run with the kit's .spiceinit and PDK=ihp-sg13g2:
 *   ngspice -b ../../../benches/sizing/core_ac_tt.spice
+* kit corner
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
-* spiral corner parameters as set by the locked limits for tt
+* spiral corner, locked limits
 .param spiral_rsh=0.011 spiral_cscale=1.0
 .include core_ac.cir
 .end

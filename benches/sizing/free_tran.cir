@@ -1,13 +1,8 @@
-* free_tran.cir: body of the first-sizing free-running check (no injection), included
-* by free_tran_tt.spice, free_tran_ff.spice, free_tran_ss.spice. A check of the hand
-* sizing only, not the free bench of the plan (no proof of lock, short window).
-* ilfd_core as rendered; outputs loaded by the next-stage model (20 fF each); RFIN
-* terminated by the 50 ohm port without signal; a 50 uA, 0.2 ns differential kick
-* into IP/IM and QP/QM starts the oscillation. Per VTUNE (0, 0.6, 1.2 V), over the
-* window 20..30 ns: f0 from 20 rising crossings of V(IP)-V(IM), the differential
-* amplitude of I and of Q (half the peak-to-peak), the phase by which Q leads I
-* (90: Q leads, 270: Q lags),
-* and the mean supply power (VDD source, IBIAS branch included).
+*-----------------------------------------------------------------------
+* free_tran.cir  Free-running check of ilfd_core over VTUNE
+*-----------------------------------------------------------------------
+* A check of the hand sizing only, not a free bench: it has no proof of lock and
+* a short window.
 .include ../../cells/ilfd_core/ilfd_core.spice
 .include ../../models/spiral.lib
 
@@ -17,11 +12,14 @@ VDD vdd 0 dc {vdd}
 VTUNE vtune 0 dc {vtune}
 IB vdd ib dc {ibias}
 X1 vdd 0 rfin vtune ib ip im qp qm ilfd_core
+* RFIN port without signal
 RS rfin 0 50
+* next-stage loads, 20 fF per output
 CLIP ip 0 20f
 CLIM im 0 20f
 CLQP qp 0 20f
 CLQM qm 0 20f
+* start kicks, 50 uA for 0.2 ns
 IKI ip im pulse(0 50u 0.1n 10p 10p 0.2n 1)
 IKQ qp qm pulse(0 50u 0.12n 10p 10p 0.2n 1)
 
@@ -32,6 +30,7 @@ save ip im qp qm vdd#branch
 foreach vt 0 0.6 1.2
   alter vtune dc = $vt
   tran 1p 30n 0 1p
+*   f0 over 20 cycles, swings, Q phase and power in 20..30 ns
   let vi = v(ip) - v(im)
   let vq = v(qp) - v(qm)
   meas tran t1 when vi=0 rise=1 from=20n
@@ -45,7 +44,9 @@ foreach vt 0 0.6 1.2
   let f0_ghz = 20/(t21 - t1)/1e9
   let swing_i = (vimax - vimin)/2
   let swing_q = (vqmax - vqmin)/2
+*   phase by which Q leads I, 90 = Q leads, 270 = Q lags
   let phase_q_deg = 360 - (tq - t1)*20/(t21 - t1)*360
+*   mean supply power, IBIAS branch included
   let p_mw = -iavg*1.2e3
   echo "vt{$vt}_f0_ghz = $&f0_ghz"
   echo "vt{$vt}_swing_i_v = $&swing_i"

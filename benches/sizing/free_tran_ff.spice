@@ -1,10 +1,13 @@
-* free_tran_ff: first-sizing free-running check of ilfd_core at ff (see free_tran.cir)
-* Run from a folder under build/sizing/ holding the kit's .spiceinit, with PDK=ihp-sg13g2:
+*-----------------------------------------------------------------------
+* free_tran_ff.spice  Free-running check of ilfd_core at ff
+*-----------------------------------------------------------------------
+* Run in build/sizing/run with the kit's .spiceinit and PDK=ihp-sg13g2:
 *   ngspice -b ../../../benches/sizing/free_tran_ff.spice
+* kit corner
 .lib cornerMOSlv.lib mos_ff
 .lib cornerCAP.lib cap_bcs
 .lib cornerRES.lib res_bcs
-* spiral corner parameters as set by the locked limits for ff
+* spiral corner, locked limits
 .param spiral_rsh=0.0075 spiral_cscale=0.77
 .include free_tran.cir
 .end

@@ -1,10 +1,13 @@
-* free_tran_tt: first-sizing free-running check of ilfd_core at tt (see free_tran.cir)
-* Run from a folder under build/sizing/ holding the kit's .spiceinit, with PDK=ihp-sg13g2:
+*-----------------------------------------------------------------------
+* free_tran_tt.spice  Free-running check of ilfd_core at tt
+*-----------------------------------------------------------------------
+* Run in build/sizing/run with the kit's .spiceinit and PDK=ihp-sg13g2:
 *   ngspice -b ../../../benches/sizing/free_tran_tt.spice
+* kit corner
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
 .lib cornerRES.lib res_typ
-* spiral corner parameters as set by the locked limits for tt
+* spiral corner, locked limits
 .param spiral_rsh=0.011 spiral_cscale=1.0
 .include free_tran.cir
 .end

@@ -1,27 +1,26 @@
-* spiral_ac: one AC run of the first inductor2 model (models/spiral.lib) at 11.25 GHz, for the
-* tank geometry of cells/ilfd_core/sizing.json (w=4u s=2.1u d=45u nr_r=2) and the kit PCell's
-* default geometry (w=2u s=2.1u d=15.48u nr_r=1, where the PCell states lEstim 33.303 pH and
-* rEstim 577.7 mohm). X1: series branch alone (cox=0): L_s, R_s. X2: full model with one end
-* and the substrate at AC ground, as in the tank (the other end on VDD): L_eff, Q, Rp.
-* Corners: the locked spiral_rsh / spiral_cscale per corner, set by alterparam.
-* Run from a folder under build/sizing/:  ngspice -b ../../../benches/sizing/spiral_ac.spice
+*-----------------------------------------------------------------------
+* spiral_ac.spice  AC run of the inductor2 model at 11.25 GHz
+*-----------------------------------------------------------------------
+* Run in build/sizing/run:
+*   ngspice -b ../../../benches/sizing/spiral_ac.spice
 .include ../../models/spiral.lib
 .param spiral_rsh=0.011 spiral_cscale=1
 
-* series branch alone
+* tank spiral, series branch alone (cox=0)
 X1 p1 0 0 inductor2 w=4u s=2.1u d=45u nr_r=2 cox=0
 V1 p1 0 dc 0 ac 1
-* full model, one end grounded
+* tank spiral, full model, one end and the substrate at AC ground
 X2 p2 0 0 inductor2 w=4u s=2.1u d=45u nr_r=2 cox=1
 V2 p2 0 dc 0 ac 1
-* kit PCell default geometry (lEstim 33.303 pH, rEstim 577.7 mohm)
+* kit PCell default geometry, series branch
+* The PCell states lEstim 33.303 pH and rEstim 577.7 mohm for this geometry only.
 X3 p3 0 0 inductor2 w=2u s=2.1u d=15.48u nr_r=1 cox=0
 V3 p3 0 dc 0 ac 1
 
 .control
 set noaskquit
 set num_threads=1
-* tt: spiral_rsh = 0.011, spiral_cscale = 1 (locked limits)
+* --- tt, locked limits ------------------------------------------------
 alterparam spiral_rsh = 0.011
 alterparam spiral_cscale = 1
 reset
@@ -45,7 +44,7 @@ echo "tt_spiral_rp_ohm = $&rp_ohm"
 echo "tt_default_ls_ph = $&ldef_ph"
 echo "tt_default_rs_ohm = $&rdef_ohm"
 destroy all
-* ff: spiral_rsh = 0.0075, spiral_cscale = 0.77 (locked limits)
+* --- ff, locked limits ------------------------------------------------
 alterparam spiral_rsh = 0.0075
 alterparam spiral_cscale = 0.77
 reset
@@ -69,7 +68,7 @@ echo "ff_spiral_rp_ohm = $&rp_ohm"
 echo "ff_default_ls_ph = $&ldef_ph"
 echo "ff_default_rs_ohm = $&rdef_ohm"
 destroy all
-* ss: spiral_rsh = 0.0145, spiral_cscale = 1.23 (locked limits)
+* --- ss, locked limits ------------------------------------------------
 alterparam spiral_rsh = 0.0145
 alterparam spiral_cscale = 1.23
 reset

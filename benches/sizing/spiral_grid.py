@@ -1,17 +1,11 @@
-# Draw the kit's inductor2 PCell (SG13_dev) and check it is on the 5 nm grid.
-#
-# Run (KLayout batch, the kit's PCell library loaded by its autorun macro):
+# ----------------------------------------------------------------------
+# spiral_grid.py  Grid check of the kit's inductor2 PCell
+# ----------------------------------------------------------------------
+# Run with the kit's KLayout folder on KLAYOUT_PATH, so that its autorun macro
+# loads the SG13_dev PCell library:
 #   KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout \
 #     klayout -zz -rd cases="4u 2.1u 45u 2;10u 2.1u 100u 1" -r benches/sizing/spiral_grid.py
-#
-# cases: ';'-separated "w s d nr_r" sets, w s d as the PCell strings, nr_r an int.
-# For each set it prints `name = number` lines:
-#   offgrid  vertices (polygon points, path spines and the polygons the paths
-#            become, box corners) that are not multiples of 5 nm, all layers
-#   frame_w_um, frame_h_um  bbox of the IND marker (the 30 um keep-out frame)
-#   metal_w_um, metal_h_um  bbox of TopMetal2 + TopMetal1 (spiral with leads)
-#   tm2_area_um2, tm1_area_um2  merged metal areas (trace length = area / w)
-# and ok = 1 when every set is on the grid. Nothing is written to disk.
+
 import pya
 
 GRID_NM = 5
@@ -26,6 +20,7 @@ def draw(ly, w, s, d, nr):
     return cell
 
 
+# vertices off the grid, all layers, path spines and their polygons included
 def offgrid(ly, cell):
     bad = 0
     total = 0
@@ -51,6 +46,7 @@ def offgrid(ly, cell):
     return bad, total
 
 
+# merged shapes of one layer, trace length = area / w
 def region(ly, cell, name):
     li = ly.find_layer(*LAYERS[name])
     if li is None:
@@ -90,5 +86,6 @@ def main():
     print(f"ok = {1 if all_ok else 0}")
 
 
+# -rd cases: ";"-separated "w s d nr_r" sets, w s d as PCell strings
 cases_arg = globals().get("cases", "10u 2.1u 100u 1")
 main()

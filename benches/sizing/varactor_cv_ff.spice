@@ -1,6 +1,9 @@
-* varactor_cv_ff: small-signal C of one tank varactor against VTUNE at ff (see varactor_cv.cir)
-* Run from a folder under build/sizing/ holding the kit's .spiceinit, with PDK=ihp-sg13g2:
+*-----------------------------------------------------------------------
+* varactor_cv_ff.spice  Small-signal C of one tank varactor at ff
+*-----------------------------------------------------------------------
+* Run in build/sizing/run with the kit's .spiceinit and PDK=ihp-sg13g2:
 *   ngspice -b ../../../benches/sizing/varactor_cv_ff.spice
+* kit corner
 .lib cornerMOSlv.lib mos_ff
 .include varactor_cv.cir
 .end

@@ -1,6 +1,9 @@
-* varactor_cv_tt: small-signal C of one tank varactor against VTUNE at tt (see varactor_cv.cir)
-* Run from a folder under build/sizing/ holding the kit's .spiceinit, with PDK=ihp-sg13g2:
+*-----------------------------------------------------------------------
+* varactor_cv_tt.spice  Small-signal C of one tank varactor at tt
+*-----------------------------------------------------------------------
+* Run in build/sizing/run with the kit's .spiceinit and PDK=ihp-sg13g2:
 *   ngspice -b ../../../benches/sizing/varactor_cv_tt.spice
+* kit corner
 .lib cornerMOSlv.lib mos_tt
 .include varactor_cv.cir
 .end

@@ -1,10 +1,6 @@
-"""Layout generators (laygo2 placement, the kit's PCells drawn in place by KLayout).
-
-`build("qvco_core")` reads cells/qvco_core/sizing.json, measures the kit's
-PCells it needs (KLayout, cached under build/layout_work/), places and routes
-them with laygo2 on the grids and templates of tech/sg13g2/, exports the laygo2
-design to a placement file and has KLayout draw it: build/gds/qvco_core.gds.
-"""
+# ----------------------------------------------------------------------
+# __init__.py  Layout generators, placed by laygo2 and drawn by KLayout
+# ----------------------------------------------------------------------
 
 from __future__ import annotations
 

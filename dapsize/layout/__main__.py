@@ -1,4 +1,6 @@
-"""python -m dapsize.layout CELL: draw build/gds/CELL.gds from cells/CELL/sizing.json."""
+# ----------------------------------------------------------------------
+# __main__.py  Command line of dapsize.layout
+# ----------------------------------------------------------------------
 
 import sys
 

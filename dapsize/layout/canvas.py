@@ -1,10 +1,6 @@
-"""Drawing helpers over a laygo2 Design, in integer nm.
-
-A Canvas holds the laygo2 Design of one cell and the technology's templates and
-grids. Devices are laygo2 Instances of the kit's PCell templates; wires are
-laygo2 Rects (tracks through the routing grids); vias are Instances of the via
-templates; labels are laygo2 Texts with a pin shape under them.
-"""
+# ----------------------------------------------------------------------
+# canvas.py  Drawing helpers over a laygo2 design, in nm
+# ----------------------------------------------------------------------
 
 from __future__ import annotations
 

@@ -1,11 +1,6 @@
-"""laygo2 to KLayout: the venv half of the exporter.
-
-laygo2 has no KLayout interface. `placement(design, ...)` turns a laygo2 Design
-into a plain placement (JSON, nm): the kit PCell instances (library, cell,
-parameter strings, origin, transform, schematic name), and the rectangles and
-labels of the top cell, with each via instance expanded into its cuts and
-metals. kl_draw.py, run inside KLayout, draws that placement with klayout.db.
-"""
+# ----------------------------------------------------------------------
+# export.py  laygo2 design to a KLayout placement file
+# ----------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -15,7 +10,7 @@ from pathlib import Path
 import numpy as np
 from laygo2.object.physical import Instance, Pin, Rect, Text
 
-# GDS property key of each device instance: its schematic name (M1, MV3, XMDN1, ...).
+# GDS property key of each device instance, holding its schematic name (M1, MV3, XMDN1, ...)
 NAME_PROPERTY = 1
 
 
@@ -25,6 +20,11 @@ def _box(xy, hext=0, vext=0):
 
 
 def placement(design, tech, templates_module, geometry, out_gds: Path) -> dict:
+    """A laygo2 Design as a plain placement (JSON, nm) for kl_draw.py.
+
+    laygo2 has no KLayout interface, so the kit PCells go out as instances with
+    their parameter strings, and each via instance is expanded into its cuts and metals.
+    """
     rects, texts, instances = [], [], []
     for name, obj in design.items():
         if isinstance(obj, Rect):

@@ -1,25 +1,6 @@
-"""I-Q coupling of a qvco_core layout, from the capacitors of its extracted netlist.
-
-`figures(path)` reads the C lines of a flat SPICE netlist (Magic's extraction as
-signoff writes it, e.g. ``Cw22 IP QP 2.77726e-14``) and returns, in fF:
-
-- c_ip_qp, c_im_qm, c_ip_qm, c_im_qp: the wiring capacitance between each I and
-  each Q output (parallel capacitors summed, either node order);
-- differential: c_ip_qp + c_im_qm - c_ip_qm - c_im_qp, the part that couples the
-  differential I signal into the differential Q tank (it spoils the 90 degrees;
-  a layout whose couplings obey the QVCO's own symmetry makes it zero);
-- mirror: c_ip_qm - c_im_qp, which a layout mirrored I <-> Q about the axis makes
-  zero;
-- c_ip_im, c_qp_qm: the capacitance across each differential output;
-- total: each output's wiring capacitance, the sum of every capacitor on it.
-
-Net names compare without case, as SPICE does. Capacitor values take SPICE's
-scale suffixes (2.77e-14, 27.7f, 27.7fF, 0.0277p). A file that is missing,
-empty, holds no capacitor, misses an output, or has a C line that does not read
-is an error naming the file (and the line): never a coupling of zero.
-
-Command line: python -m dapsize.layout.iq_coupling build/extracted/qvco_core.spice
-"""
+# ----------------------------------------------------------------------
+# iq_coupling.py  I-Q coupling capacitances of an extracted qvco_core
+# ----------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -37,25 +18,36 @@ _NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmun
 
 
 class CouplingError(ValueError):
-    """An extracted netlist that cannot give the coupling figures."""
+    """An extracted netlist that cannot give the coupling figures.
+
+    A missing, empty or unreadable netlist, or one with no capacitor on an
+    output, raises this error rather than giving a coupling of zero.
+    """
 
 
 @dataclass
 class Coupling:
+    """Wiring capacitances between the outputs in fF, parallel capacitors summed in either node order."""
+
     c_ip_qp: float
     c_im_qm: float
     c_ip_qm: float
     c_im_qp: float
     c_ip_im: float
     c_qp_qm: float
-    total: dict = field(default_factory=dict)
+    total: dict = field(default_factory=dict)   # each output's sum over every capacitor on it
 
     @property
     def differential(self) -> float:
+        """The part that couples differential I into the Q tank and spoils the 90 degrees.
+
+        It is zero for a layout whose couplings keep the QVCO's own symmetry.
+        """
         return self.c_ip_qp + self.c_im_qm - self.c_ip_qm - self.c_im_qp
 
     @property
     def mirror(self) -> float:
+        """Zero for a layout mirrored I <-> Q about the axis."""
         return self.c_ip_qm - self.c_im_qp
 
     def table(self) -> str:
@@ -76,7 +68,7 @@ def spice_number(text: str) -> float:
 
 
 def capacitors(path) -> list[tuple[str, str, float]]:
-    """(node, node, farad) of every C line of a SPICE netlist (continuation lines joined)."""
+    """(node, node, farad) of every C line of a flat SPICE netlist, such as signoff's Magic extraction."""
     path = Path(path)
     if not path.is_file():
         raise CouplingError(f"{path}: no such extracted netlist")
@@ -104,7 +96,7 @@ def capacitors(path) -> list[tuple[str, str, float]]:
             raise CouplingError(f"{path}:{number}: {err} (capacitor line '{line}')") from None
         if value < 0:
             raise CouplingError(f"{path}:{number}: negative capacitance in '{line}'")
-        caps.append((words[1].upper(), words[2].upper(), value))
+        caps.append((words[1].upper(), words[2].upper(), value))   # net names without case, as in SPICE
     if not caps:
         raise CouplingError(f"{path}: no capacitor (C) lines: not an extraction with capacitances")
     return caps

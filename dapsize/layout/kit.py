@@ -1,10 +1,6 @@
-"""The kit's PCells, drawn by KLayout: running `klayout -zz -r SCRIPT` and measuring PCells.
-
-KLayout runs with KLAYOUT_PATH at the kit's KLayout folder, so that the kit's
-PCell libraries (SG13_dev) load. Its embedded Python is the system's, not the
-venv's: the scripts it runs (kl_measure.py, kl_draw.py) use klayout.db and the
-standard library only, and talk to this side through JSON files.
-"""
+# ----------------------------------------------------------------------
+# kit.py  KLayout runs and the geometry of the kit's PCells
+# ----------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -25,6 +21,7 @@ def run_klayout(tech: Tech, script: str, env: dict, log: Path, timeout_s: int = 
     exe = shutil.which("klayout")
     if exe is None:
         raise LayoutError("klayout is not on PATH (needed to draw the kit's PCells)")
+    # KLAYOUT_PATH at the kit's KLayout folder, so that its PCell libraries (SG13_dev) load
     full = dict(os.environ, KLAYOUT_PATH=str(tech.klayout_path), **env)
     log.parent.mkdir(parents=True, exist_ok=True)
     try:

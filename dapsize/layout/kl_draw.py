@@ -1,14 +1,15 @@
-# KLayout script (run by dapsize.layout with `klayout -zz -r`): the klayout.db
-# half of the laygo2 exporter. It reads the placement that dapsize.layout.export
-# wrote (DAPSIZE_PLACEMENT, JSON, nm) and draws it: each kit PCell instantiated
-# in place from its library with its parameter strings, each instance carrying
-# its schematic name as a GDS property, the wires, vias and labels as shapes of
-# the top cell; then it writes the GDS.
+# ----------------------------------------------------------------------
+# kl_draw.py  Draw a placement file into a GDS in KLayout
+# ----------------------------------------------------------------------
+# Run by KLayout's own Python (klayout -zz -r), not the venv's, so import only
+# klayout.db and the standard library.
+
 import json
 import os
 
 import klayout.db as db
 
+# placement written by dapsize.layout.export (JSON, nm)
 placement = json.load(open(os.environ["DAPSIZE_PLACEMENT"]))
 TRANS = {"R0": db.Trans.R0, "R90": db.Trans.R90, "R180": db.Trans.R180, "R270": db.Trans.R270,
          "MX": db.Trans.M0, "MY": db.Trans.M90}
@@ -19,6 +20,8 @@ layout.dbu = placement["dbu_um"]
 top = layout.create_cell(placement["cell"])
 key = placement["property_key"]
 variants = {}
+
+# kit PCells in place, each named by a GDS property
 for inst in placement["instances"]:
     lib = db.Library.library_by_name(inst["lib"], placement["technology"])
     if lib is None:
@@ -36,6 +39,7 @@ for inst in placement["instances"]:
     placed = top.insert(db.CellInstArray(variants[name].cell_index(), trans))
     placed.set_property(key, inst["name"])
 
+# wires, vias and labels of the top cell
 for layer, datatype, x0, y0, x1, y1 in placement["rects"]:
     top.shapes(layout.layer(layer, datatype)).insert(db.Box(x0, y0, x1, y1))
 for index in layout.layer_indexes():  # one merged polygon set per layer, as drawn by hand
@@ -48,6 +52,7 @@ for index in layout.layer_indexes():  # one merged polygon set per layer, as dra
 for layer, datatype, x, y, text in placement["texts"]:
     top.shapes(layout.layer(layer, datatype)).insert(db.Text(text, db.Trans(x, y)))
 
+# GDS
 out = placement["out"]
 os.makedirs(os.path.dirname(out), exist_ok=True)
 options = db.SaveLayoutOptions()

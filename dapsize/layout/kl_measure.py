@@ -1,17 +1,22 @@
-# KLayout script (run by dapsize.layout.kit with `klayout -zz -r`): draw each
-# requested kit PCell in place and write its bounding box and shapes, in nm.
-# Reads DAPSIZE_REQUEST {"technology": ..., "items": {key: {lib, cell, params}}},
-# writes DAPSIZE_ANSWER {key: {"bbox": [...], "shapes": [[[layer, datatype], box], ...]}}.
+# ----------------------------------------------------------------------
+# kl_measure.py  Bounding boxes and shapes of the kit's PCells
+# ----------------------------------------------------------------------
+# Run by KLayout's own Python (klayout -zz -r), not the venv's, so import only
+# klayout.db and the standard library.
+
 import json
 import os
 
 import klayout.db as db
 
+# request: {"technology", "items": {key: {"lib", "cell", "params"}}}
 request = json.load(open(os.environ["DAPSIZE_REQUEST"]))
 layout = db.Layout()
 layout.technology_name = request["technology"]
 layout.dbu = 0.001
 answer = {}
+
+# each PCell drawn in place, its shapes flattened
 for key, item in request["items"].items():
     if db.Library.library_by_name(item["lib"], request["technology"]) is None:
         raise RuntimeError(f"ERROR: the kit's PCell library {item['lib']} did not load (KLAYOUT_PATH={os.environ.get('KLAYOUT_PATH')})")
@@ -30,4 +35,6 @@ for key, item in request["items"].items():
             it.next()
     b = cell.bbox()
     answer[key] = {"bbox": [b.left, b.bottom, b.right, b.top], "shapes": shapes}
+
+# answer: {key: {"bbox": box, "shapes": [[[layer, datatype], box], ...]}}
 json.dump(answer, open(os.environ["DAPSIZE_ANSWER"], "w"))

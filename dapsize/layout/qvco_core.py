@@ -1,58 +1,6 @@
-"""Layout generator of qvco_core: the transistor core of the divide-by-4 ILFD.
-
-Floorplan (*dapsize — design plan*, Section 5), from top to bottom, mirror-symmetric
-about the vertical axis x = 0 through node A:
-
-    NWell tie (VTUNE) ......................................... ntap1 strip
-    varactor row:   XMDP1 MV2 MV1 | MV3 MV4 XMDP2               pmos, one NWell
-    IM / QM track (Metal5), clear of the drain bars; IM / QM pads (TopMetal1)
-    IP / QP jumper (Metal4) on the drain bars; IP / QP pads (TopMetal1)
-    NMOS row:       XMDN1 M2 M1 M6 M5 | M7 M8 M3 M4 XMDN2       nmos
-    substrate tie strip (ptap1, VSS), a clearance under the gate bars
-    crossing stack (Metal3): VSS, IP, -, IM, VSS, QM, -, QP, VSS
-    bias row:       M10 M9 (M9 on the axis, node A's pad on its drain)
-    R1 (rppd);  C1 (cmim) below it all;  ptap1 columns (VSS) at both row ends
-
-The coupling devices sit next to the axis (M5 M6 | M7 M8), so an output crosses
-the axis only to reach the coupling gate of the other VCO that it drives, which
-is near: IP drives M8, IM drives M7, QP drives M5 and QM drives M6. Each output
-drops on Metal4 from its drain bar (IP, QP) or track (IM, QM) through the NMOS
-row, runs on its own level of the crossing stack to that gate and rises to it
-on Metal2. The I levels and the Q levels are parted by grounded (VSS) Metal3
-shields, one more over the row side and one under the stack, tied together by
-a grounded Metal4 line on the axis between IP's and QP's drops; every drop and
-every gate stub runs the whole height of the stack, so each I output crosses
-each Q output the same number of times and the four I-Q capacitances are equal.
-The four crossing tracks have one length: the tracks to the nearer taps (M5's
-and M7's, nearer by the gap between the coupling devices) run on past their
-drops by the difference.
-
-The cross-coupled pairs close at the M1/M2 boundary: IP's jog (Metal3) from
-M1's drain bar down a Metal4 line to M2's gate, IM's track down a Metal4 line
-to M1's gate. IP's drains (M5, M1) join by a Metal4 jumper over M6's drain
-bar; IM's drains (M6, M2) and its varactor join on the Metal5 track, which runs
-on to IM's drop. Each varactor's gate drops on Metal2 to its output. Lines of
-the two outputs of one VCO keep apart (a differential pair's capacitance loads
-each side twice); the substrate tie strip keeps a clearance from the gate bars
-that run along it.
-
-VCO-I (M1, M2, M5, M6, MV1, MV2) is drawn in the left half, VCO-Q in the
-right half as its mirror image (each Q device is its I partner's PCell turned
-MY about the axis), so the device boxes are exact mirrors on the 1 nm grid.
-Every shape of the left half is drawn again mirrored in the right half, with
-IP -> QP and IM -> QM (VSS, A, VTUNE, NB, IBIAS onto themselves). Only the
-crossing stack cannot be a mirror: the mirror of M5's gate (net QP) is M7's
-gate (net IM), so a route that crosses the axis maps onto one of another net.
-It is drawn instead so that its capacitances keep the QVCO's own symmetry
-(IP -> QP -> IM -> QM -> IP): equal lengths, equal crossings, equal neighbours.
-
-C1 lies below the bias row, clear of every output (no plate over the core).
-iq_coupling.figures() reads the I-Q capacitances back from the extraction.
-
-Every size comes from cells/qvco_core/sizing.json; every length from the
-technology (tech/sg13g2/sg13g2.yaml: rules and style) or from the kit's PCells
-as drawn. Nothing here is a design number.
-"""
+# ----------------------------------------------------------------------
+# qvco_core.py  Layout generator of the qvco_core transistor core
+# ----------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -62,22 +10,31 @@ from .. import netlist
 from .canvas import Box, Canvas, span
 from .tech import LayoutError
 
+# Every size comes from the sizing file and every length from the technology or the
+# kit's PCells as drawn. Keep design numbers out of this module.
+
 PORTS = netlist.PORTS["qvco_core"]
-# Devices of each VCO, and the mirror map VCO-I -> VCO-Q (the plan, Section 5).
+
+# devices of each VCO, mirror map VCO-I -> VCO-Q
 VCO_I = ["M1", "M2", "M5", "M6", "MV1", "MV2"]
 VCO_Q = ["M3", "M4", "M7", "M8", "MV3", "MV4"]
 MIRROR = dict(zip(VCO_I, VCO_Q))
-# Terminals (drain, gate) of the NMOS and the varactors' gates, as in the schematic.
+
+# (drain, gate) nets of each NMOS, gate net of each varactor
 NMOS_NETS = {"M1": ("IP", "IM"), "M2": ("IM", "IP"), "M5": ("IP", "QP"), "M6": ("IM", "QM"),
              "M3": ("QP", "QM"), "M4": ("QM", "QP"), "M7": ("QP", "IM"), "M8": ("QM", "IP")}
 VARACTOR_GATE = {"MV1": "IP", "MV2": "IM", "MV3": "QP", "MV4": "QM"}
-# Left half from the axis outward; the right half is its mirror.
+
+# Left half, from the axis outward. The coupling devices sit next to the axis, so an
+# output crosses it only to reach the near coupling gate that it drives.
 NMOS_ORDER = ["M5", "M6", "M1", "M2"]
 PMOS_ORDER = ["MV1", "MV2"]
-# The output nets of each half (the mirror maps one onto the other).
+
+# output nets of each half
 HALF_NETS = {"left": ("IP", "IM"), "right": ("QP", "QM")}
 OUTPUTS = ["IP", "IM", "QP", "QM"]
-# The crossing stack below the NMOS row, from the row down (S: a VSS shield).
+
+# crossing stack levels, from the NMOS row down (S: VSS shield)
 CROSSING_LEVELS = ["S0", "IP", "", "IM", "S1", "QM", "", "QP", "S2"]
 
 
@@ -181,7 +138,7 @@ class QvcoCore:
             oy = y - a[1]
             cell, params = self.v[role]
             placed[nl] = c.device(nl, cell, params, (ox, oy), "R0")
-            placed[nr] = c.device(nr, cell, params, (-ox, oy), "MY")
+            placed[nr] = c.device(nr, cell, params, (-ox, oy), "MY")   # Q partner, the same PCell turned MY
             x = x0 - gap
         return placed
 
@@ -281,6 +238,18 @@ class QvcoCore:
     # ------------------------------------------------------------------ the cell
     def build(self):
         """Draw the cell, C1 under the bias row, clear of the outputs."""
+        # Floorplan from top to bottom, mirrored about x = 0 (the axis through node A):
+        #   NWell tie strip    ntap1, VTUNE
+        #   varactor row       XMDP1 MV2 MV1 | MV3 MV4 XMDP2, pmos in one NWell
+        #   IM / QM track      Metal5, clear of the drain bars, with TopMetal1 pads
+        #   IP / QP jumper     Metal4 on the drain bars, with TopMetal1 pads
+        #   NMOS row           XMDN1 M2 M1 M6 M5 | M7 M8 M3 M4 XMDN2
+        #   substrate tie      ptap1 strip, VSS, a clearance under the gate bars
+        #   crossing stack     Metal3, VSS IP - IM VSS QM - QP VSS
+        #   bias row           M10 M9, M9 on the axis with node A's pad on its drain
+        #   R1, then C1        rppd, cmim
+        # ptap1 columns (VSS) stand at both row ends.
+
         c, R, S, P, mfg = self.c, self.R, self.S, self.P, self.mfg
         vend = R("Vn_c1")
         via_end = self.v1h + vend          # how far a via's metal reaches past its centre, along a line
@@ -381,6 +350,9 @@ class QvcoCore:
         x_v2 = min(free or same, key=lambda x: abs(x - mid))
 
         # ---------------- each half: gates, drains, varactor gates, drops and pads (the right half mirrored)
+        # The right half repeats every shape of the left mirrored, with IP -> QP and IM -> QM, so the device
+        # boxes are exact mirrors on the 1 nm grid. Keep the lines of one VCO's two outputs apart, because the
+        # capacitance of a differential pair loads each side twice.
         for side in ("left", "right"):
             X = (lambda x: x) if side == "left" else (lambda x: -x)
             dev = (lambda n: nm[n]) if side == "left" else (lambda n: nm[MIRROR[n]])
@@ -438,6 +410,9 @@ class QvcoCore:
         # ---------------- crossing stack: each output to the coupling gate it drives on the other side.
         # Levels from the row down: VSS, IP, -, IM, VSS, QM, -, QP, VSS (a spare level inside each differential
         # pair). Every drop and gate stub runs the full height, so each I output crosses each Q output twice.
+        # The stack cannot be a mirror, because the mirror of M5's gate (QP) is M7's gate (IM). It keeps the
+        # QVCO's own symmetry IP -> QP -> IM -> QM -> IP instead, with equal lengths, crossings and neighbours,
+        # so the four I-Q capacitances are equal.
         Q = S["crossing_pitch"]
         # the substrate tie strip (VSS) under the gate bars, a clearance below them (the bars run its length),
         # its Metal1 centred on the top shield's track g0
@@ -612,6 +587,7 @@ class QvcoCore:
         c.label("Metal1", xl_, yl_, "VTUNE", Box(xl_ - R("M1_a"), rail.y0, xl_ + R("M1_a"), rail.y1))
 
         # ---------------- C1 (cmim) on the axis, below R1 and the bias row
+        # C1 is kept clear of every output, with no plate over the core.
         m_cell, m_params = self.v["bias_c"]
         mx, mim, top_plate, bot_plate = self.mim_shapes()
         c1_top = max(mim[3], top_plate[3], bot_plate[3])

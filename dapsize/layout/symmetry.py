@@ -1,17 +1,6 @@
-"""Mirror symmetry of the two VCOs in a qvco_core layout.
-
-The plan (*dapsize — design plan*, Section 5) puts VCO-I and VCO-Q as mirror images
-about the vertical axis through node A: mirroring maps M1->M3, M2->M4, M5->M7,
-M6->M8, MV1->MV3, MV2->MV4. A device's box is its instance's bounding box in
-the top cell; each device instance carries its schematic name as the GDS
-property NAME_PROPERTY. The axis is the mean x of the top cell's labels 'A'
-(node A is labelled on the axis, and on a mirrored pair of pads).
-
-`mismatch(boxes, axis_x, pairs)` compares, for every pair (a, b), the box of a
-mirrored about the axis with the box of b, exactly on the 1 nm grid, and
-returns what differs (empty when symmetric). Pass the pairs inverted to judge
-the other order.
-"""
+# ----------------------------------------------------------------------
+# symmetry.py  Mirror symmetry of the two VCOs in qvco_core
+# ----------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -37,7 +26,7 @@ def mirrored(box: Box, axis_x) -> tuple:
 
 
 def mismatch(boxes: dict[str, Box], axis_x, pairs: dict[str, str] = MIRROR) -> list[str]:
-    """What differs between each device a mirrored about x = axis_x and its partner pairs[a]."""
+    """What differs between each device a mirrored about x = axis_x and its partner pairs[a], exactly on the 1 nm grid."""
     out = []
     for a, b in pairs.items():
         if a not in boxes or b not in boxes:

@@ -1,8 +1,6 @@
-"""The technology of a layout: tech/KIT/ (laygo2 grids and templates, layers, rules).
-
-`load(kit)` reads tech/KIT/KIT.yaml and the laygo2 modules beside it
-(templates.py, grids.py). Lengths become integer nm, laygo2's unit here.
-"""
+# ----------------------------------------------------------------------
+# tech.py  Technology of a layout kit, in integer nm
+# ----------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -70,7 +68,7 @@ class Tech:
                                         "track": self.nm(g["track"])}
 
     def nm(self, um: float) -> int:
-        """A length in um as integer nm."""
+        """A length in um as integer nm, laygo2's unit here."""
         return round(float(um) / self.unit_um)
 
     def layer(self, name: str, purpose: str = "drawing") -> tuple[int, int]:

@@ -1,13 +1,6 @@
-"""laygo2 grids of SG13G2: one placement grid and the routing grids.
-
-The placement grid is the manufacturing grid, so a PCell placed on it and one
-mirrored about an axis on it both keep every vertex on 5 nm (rule 3.1).
-
-A routing grid pairs a vertical and a horizontal metal. Its vertical lines sit
-on the manufacturing grid (they drop onto device pins wherever the PCell puts
-them); its horizontal lines are tracks at the layer's pitch. Widths, layers and
-the via between the two come from sg13g2.yaml.
-"""
+# ----------------------------------------------------------------------
+# grids.py  laygo2 placement and routing grids of SG13G2
+# ----------------------------------------------------------------------
 
 from __future__ import annotations
 
@@ -18,10 +11,16 @@ from laygo2.object.grid import CircularMapping, CircularMappingArray, OneDimGrid
 
 def load_grids(tech, via_templates) -> GridLibrary:
     grids = GridLibrary(name="sg13g2_grids")
+
+    # Placement on the manufacturing grid, so that a PCell placed on it and one
+    # mirrored about an axis on it both keep every vertex on 5 nm (rule 3.1).
     px, py = tech.grid_pitch("placement")
     grids.append(PlacementGrid(name="placement",
                                vgrid=OneDimGrid(name="placement_x", scope=[0, px], elements=[0]),
                                hgrid=OneDimGrid(name="placement_y", scope=[0, py], elements=[0])))
+
+    # Routing grids put their vertical lines on the manufacturing grid to reach
+    # device pins wherever the PCell puts them. Horizontal lines are tracks.
     for name, g in tech.routing_grids.items():
         vgrid = OneDimGrid(name=f"{name}_x", scope=[0, tech.mfg], elements=[0])
         hgrid = OneDimGrid(name=f"{name}_y", scope=[0, g["track"]], elements=[0])

@@ -1,19 +1,9 @@
-"""laygo2 templates of the SG13G2 kit's PCells (native instances) and of vias.
-
-Each kit PCell (library SG13_dev) is a laygo2 ParameterizedInstanceTemplate:
-the instance that laygo2 places is the kit's own PCell, drawn in place by
-KLayout from the same parameter strings. Its bounding box and pins come from
-the PCell as the kit draws it (measured once by KLayout and cached, see
-dapsize/layout/kit.py), never from a copy of the kit's code or shapes.
-
-Pins of a MOS: S0, D1, S2, ... are the Metal1 stripes over the diffusion from
-left to right (even: source side, odd: drain side, as the PCell alternates
-them), G0, G1, ... the gate fingers on GatPoly, and ACT the diffusion.
-
-Vias are templates of the library 'sg13g2_via': a cut array of cols x rows
-with the enclosing metals; the exporter draws them with klayout.db from the
-rules named in sg13g2.yaml (laygo2 has no via arrays of its own).
-"""
+# ----------------------------------------------------------------------
+# templates.py  laygo2 templates of the kit PCells and vias
+# ----------------------------------------------------------------------
+# Each kit PCell is placed as the kit's own PCell, drawn by KLayout. Take its
+# bounding box and pins from the PCell as drawn (measured once and cached by
+# dapsize/layout/kit.py), never from a copy of the kit's code or shapes.
 
 from __future__ import annotations
 
@@ -23,6 +13,9 @@ from laygo2.object.physical import Pin
 from laygo2.object.template import ParameterizedInstanceTemplate
 
 PCELLS = ("nmos", "pmos", "rppd", "cmim", "ptap1", "ntap1")
+
+# Via arrays of cols x rows, drawn by the exporter with klayout.db because
+# laygo2 has no via arrays of its own.
 VIA_LIBRARY = "sg13g2_via"
 
 
@@ -59,7 +52,12 @@ def _merge_x(boxes):
 
 
 def mos_pins(tech, geom: dict) -> dict:
-    """S/D stripes, gate fingers and diffusion of a MOS PCell, in its own coordinates."""
+    """S/D stripes, gate fingers and diffusion of a MOS PCell, in its own coordinates.
+
+    S0, D1, S2, ... are the Metal1 stripes over the diffusion from left to
+    right (even source side, odd drain side, as the PCell alternates them),
+    G0, G1, ... the gate fingers on GatPoly, and ACT the diffusion.
+    """
     lay = tech.layer
     act = [b for b in _boxes(geom, lay("Activ")) if b[3] - b[1] > 0]
     diff = max(act, key=lambda b: (b[2] - b[0]) * (b[3] - b[1]))
@@ -89,7 +87,7 @@ def two_terminal_pins(tech, geom: dict, cell: str) -> dict:
         return {"PLUS": Pin(xy=[top[:2], top[2:]], layer=["TopMetal1", "pin"], netname="PLUS"),
                 "MINUS": Pin(xy=[bot[:2], bot[2:]], layer=["Metal5", "pin"], netname="MINUS"),
                 "MIM": Pin(xy=[mim[:2], mim[2:]], layer=["MIM", "drawing"], netname="MIM")}
-    # ptap1 / ntap1: the Metal1 over the tie and the tie's diffusion
+    # ptap1 and ntap1 ties
     m1 = _boxes(geom, lay("Metal1"))
     m1 = (min(b[0] for b in m1), min(b[1] for b in m1), max(b[2] for b in m1), max(b[3] for b in m1))
     act = _boxes(geom, lay("Activ"))[0]
