@@ -65,7 +65,7 @@ signoff: build/netlist/.rendered gds
 	signoff run signoff/ilfd.toml
 
 # signoff's extraction
-build/extracted/qvco_core.spice: $(GDS) cells/qvco_core/qvco_core.spice
+build/extracted/qvco_core.spice: $(GDS) cells/qvco_core/qvco_core.spice signoff/ilfd.toml
 	signoff extract signoff/ilfd.toml qvco_core
 
 # Cost per simulated ns, schematic then extraction

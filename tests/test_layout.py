@@ -255,6 +255,28 @@ def test_coupling_figures_of_a_hand_netlist(tmp_path):
     assert f.total == pytest.approx({"IP": 13.5, "IM": 8.5, "QP": 4.5, "QM": 5.5})
 
 
+PIECES = """* qvco_core, extracted by Magic with wire resistance (hand-written)
+.subckt qvco_core VSS A VTUNE IBIAS IP IM QP QM
+Rw0 IP IP__label0xt1 12.5
+Rw1 QP QP__label2xn3 7.0
+Cw0 IP__label0xt1 QP__label2xn3 2e-15
+Cw1 IP QP__label2xt9 1f
+Cw2 QM IM__label1xt4 3f
+Cw3 IP__label0xn2 QM__label3xt7 0.5e-15
+Cw4 QP__label2xt1 IM 1.5f
+Cw5 IP__label0xt1 IP__label0xn2 9e-15
+.ends qvco_core
+"""
+
+
+def test_pieces_of_a_net_count_as_the_net(tmp_path):
+    f = iq_coupling.figures(write(tmp_path, PIECES))
+    # by hand: C(IP,QP) = 2 + 1 over two pairs of pieces; a capacitor between two pieces of IP counts nothing
+    assert f.c_ip_qp == pytest.approx(3.0)
+    assert (f.c_im_qm, f.c_ip_qm, f.c_im_qp) == pytest.approx((3.0, 0.5, 1.5))
+    assert f.total == pytest.approx({"IP": 3.5, "IM": 4.5, "QP": 4.5, "QM": 3.5})
+
+
 @pytest.mark.parametrize("order", ["IP-QM larger", "IM-QP larger"])
 def test_unequal_couplings_keep_their_side_and_sign(tmp_path, order):
     big, small = ("IP QM", "IM QP") if order == "IP-QM larger" else ("IM QP", "IP QM")

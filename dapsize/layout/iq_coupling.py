@@ -67,6 +67,11 @@ def spice_number(text: str) -> float:
     return value * _SCALE[m.group(2).lower()] if m.group(2) else value
 
 
+def net_of(node: str) -> str:
+    """The net of a node, without case as in SPICE; signoff's "rc" extraction names a net's pieces NET__*."""
+    return node.split("__", 1)[0].upper()
+
+
 def capacitors(path) -> list[tuple[str, str, float]]:
     """(node, node, farad) of every C line of a flat SPICE netlist, such as signoff's Magic extraction."""
     path = Path(path)
@@ -96,7 +101,7 @@ def capacitors(path) -> list[tuple[str, str, float]]:
             raise CouplingError(f"{path}:{number}: {err} (capacitor line '{line}')") from None
         if value < 0:
             raise CouplingError(f"{path}:{number}: negative capacitance in '{line}'")
-        caps.append((words[1].upper(), words[2].upper(), value))   # net names without case, as in SPICE
+        caps.append((net_of(words[1]), net_of(words[2]), value))
     if not caps:
         raise CouplingError(f"{path}: no capacitor (C) lines: not an extraction with capacitances")
     return caps
