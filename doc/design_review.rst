@@ -126,8 +126,11 @@ below.
        inductance of every spiral pair is written as K elements into the
        extracted netlist.
      - In part. In the core's own wiring the differential I-Q capacitance
-       is 0.086 fF (``signoff extract signoff/ilfd.toml qvco_core``, then
-       ``python -m dapsize.layout.iq_coupling``, layout of commit e51ab36).
+       is 0.086 fF (``make budget`` at commit 34478b5, then
+       ``python -m dapsize.layout.iq_coupling
+       build/extracted/qvco_core.spice``). The test
+       ``test_unequal_couplings_keep_their_side_and_sign`` holds the figures
+       against a hand netlist.
        The coupling sum comes with step 2, the floorplan with step 5, row
        ``scope:layout:spirals_symmetry``.
    * - DR-9
@@ -146,8 +149,8 @@ below.
      - medium
      - The bench budget is counted in extracted ns from a measured cost per
        ns. The own extraction merges fingers.
-     - Measured by ``make budget`` (*Simulation budget*). The own extraction
-       comes with step 9, row ``scope:layout:extraction``.
+     - Measured by ``make budget`` (*Simulation budget*, runs A to C). The
+       own extraction comes with step 9, row ``scope:layout:extraction``.
    * - DR-11
      - One periodogram bin scatters about 5.6 dB, so the phase-noise row
        needs 10 h of extracted transient.
@@ -155,7 +158,7 @@ below.
      - The input-to-output phase transfer is taken from one record of about
        2 us.
      - Not built yet. The pn bench comes with step 10, row
-       ``ilfd:goals:*``.
+       ``scope:stretch:phase_noise``.
    * - DR-12
      - The first step bundled the skeleton, sizing, layout and CI, too much
        for one step.

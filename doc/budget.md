@@ -1,79 +1,122 @@
 # Simulation budget
 
-The cost of a simulated nanosecond of `qvco_core` with its tank, on signoff's
-extraction and on the schematic, as *dapsize — design plan*, Section 10 asks
-(design review finding DR-10). The bench budget of the plan is written in
-extracted nanoseconds; this page turns it into hours.
+This document gives the cost of one simulated nanosecond of `qvco_core` with
+its tank, on the schematic and on signoff's extraction, as *dapsize — design
+plan*, Section 10 asks (design review finding DR-10). The plan writes its
+bench budget in extracted nanoseconds, and this cost turns it into time.
 
-## The measurement
+## 1. Summary
 
-    make budget
+The schematic costs 0.24 to 0.33 s per simulated ns. Signoff's extraction
+with wiring capacitance alone costs 4.5 to 5.3 s per ns, and with wire
+resistance as well 5.0 s per ns. Both extractions are above the 1.35 s per ns
+that the bench budget allows. With wire resistance the drawn core does not
+oscillate in this deck, so that extraction gives no f0 or swing.
 
-`make budget` runs `signoff extract signoff/ilfd.toml qvco_core` (the flat
-extraction of `build/gds/qvco_core.gds` by Magic, with its wiring
-capacitance, written to `build/extracted/qvco_core.spice`), then the two decks
-rendered from the sizing files, one after the other, each one ngspice process
-with one thread, in `build/budget/`:
+## 2. Method
 
-- `benches/budget_schematic.sp`: qvco_core from `cells/qvco_core/qvco_core.spice`;
-- `benches/budget_extracted.sp`: qvco_core from `build/extracted/qvco_core.spice`.
+`make budget` runs `signoff extract signoff/ilfd.toml qvco_core`, which
+extracts `build/gds/qvco_core.gds` flat with Magic into
+`build/extracted/qvco_core.spice`. It then runs two decks rendered from the
+sizing files, one after the other, each as one ngspice process with one
+thread, in `build/budget/`:
 
-Everything else in the two decks is the same: the four tank spirals
-(`inductor2` of `models/spiral.lib`, cox=1) and four `cap_cmim` of
-`cells/ilfd_core/sizing.json`, 20 fF next-stage loads, VTUNE 0.6 V, IBIAS
-100 uA, tt, a small kick on VCO-I, and `tran 1p 30n 0 1p` (1 ps maximum
-step). Each deck prints ngspice's own `Transient analysis time`; the Makefile
-also prints the wall time of the ngspice process. The two timers agree within
-2 %.
+- `benches/budget_schematic.sp` holds qvco_core from `cells/qvco_core/qvco_core.spice`;
+- `benches/budget_extracted.sp` holds qvco_core from `build/extracted/qvco_core.spice`.
 
-## Figures
+Everything else in the two decks is the same:
 
-Run at commit a6362b0 (the layout with the coupling devices at the axis), on
-this 8-core machine with no other simulation running:
+- the four tank spirals (`inductor2` of `models/spiral.lib`, cox=1) and the
+  four `cap_cmim` of `cells/ilfd_core/sizing.json`;
+- 20 fF next-stage loads, VTUNE 0.6 V, IBIAS 100 uA, tt;
+- a kick of 0.1 V between IP and IM at the start;
+- `tran 1p 30n 0 1p`, that is a 1 ps maximum step.
 
-| view | devices | transient s (ngspice) | wall s | s per simulated ns | f0 GHz | swing I / Q V |
-|---|---|---|---|---|---|---|
-| schematic | 20 device lines (fingers as ng) | 9.63 | 9.81 | 0.33 | 11.933 | 0.285 / 0.285 |
-| extracted | 331 device lines (one per finger), 38 capacitors | 157.7 | 158.6 | 5.3 | 11.003 | 0.214 / 0.213 |
+Each deck prints ngspice's own `Transient analysis time`, and the Makefile
+prints the wall time of the ngspice process. The swing is the peak of the
+differential output over 25 to 30 ns, and f0 is taken over 100 cycles.
 
-Three earlier runs of the same decks while other work shared the machine gave
-7.0 to 7.9 s for the schematic and 124 to 129 s for the extraction: the figure
-moves by about 30 % with the machine's load, so the table's run is the slow
-end. The extraction costs about 16 times the schematic here. Magic writes each
-finger as a device of its own (331 device lines against 20); *Design review of
-the dapsize plan*, DR-10, saw 4.4 times from splitting fingers alone on its
-rough core, so the fingers are the likely bulk of the cost, but that share was
-not measured apart here.
+Signoff extracts wiring capacitance alone unless a cell sets
+`parasitics = "rc"`. With `"rc"` it also extracts the resistance of the wires
+and vias, and each net falls into pieces named NET__*. `qvco_core` sets
+`"rc"` from commit 34478b5 on, and `signoff run` passes its pex check with
+1432 resistors and 206.4 fF of wiring (the same 206.4 fF as without
+resistance).
 
-The schematic's figures agree with run F of *First hand sizing* (11.931 GHz
-and 0.284 V at tt, VTUNE 0.6 V), a second deck with its own measures. The
-extracted core runs 7.8 % lower in f0 and with 25 % less swing than the
-schematic: the wiring adds about 47 fF at each output (46.4 to 48.4 fF per output, the totals printed by
-`python -m dapsize.layout.iq_coupling build/extracted/qvco_core.spice` on the same
-extraction).
+## 3. Results
 
-## What it means for the bench budget
+The runs are listed in the table below. Each ran on an 8-core machine with
+no other simulation running. Runs B and C used the same drawn layout, since
+commit 8186186 changed only comments in the generator, and its GDS differs
+from that of commit 696850a in no shape (a layer-by-layer XOR in KLayout).
 
-The plan's benches add to about 8,000 extracted ns over all corners (Section 10).
+| run | commit | view | parasitics | device lines | transient s | wall s | s per ns | f0 GHz | swing I / Q V |
+|---|---|---|---|---|---|---|---|---|---|
+| A | a6362b0 | schematic | | 20 | 9.63 | 9.81 | 0.33 | 11.933 | 0.285 / 0.285 |
+| A | a6362b0 | extracted | c | 331 | 157.7 | 158.6 | 5.3 | 11.003 | 0.214 / 0.213 |
+| B | 696850a | schematic | | 20 | 7.91 | 8.17 | 0.26 | 11.933 | 0.285 / 0.285 |
+| B | 696850a | extracted | c | 331 | 134.7 | 135.4 | 4.5 | 11.003 | 0.214 / 0.213 |
+| C | 34478b5 | schematic | | 20 | 7.31 | 7.48 | 0.24 | 11.933 | 0.285 / 0.285 |
+| C | 34478b5 | extracted | rc | 331 | 150.5 | 151.5 | 5.0 | none | -0.0009 / -0.0012 |
+
+Note that the cost moves by about 30 % with the load of the machine. Three
+earlier runs of the run A decks while other work shared the machine gave 7.0
+to 7.9 s for the schematic and 124 to 129 s for the extraction, so run A is
+the slow end. Run B is `make budget` in a clean clone of commit 696850a (an
+earlier run of it beside two other ngspice runs gave 130.0 s for the
+extraction), and run C is `make budget` at commit 34478b5.
+
+With wiring capacitance alone, the extracted core runs 7.8 % lower in f0 and
+with 25 % less swing than the schematic. The wiring adds 46.4 to 48.4 fF at
+each output (the totals printed by
+`python -m dapsize.layout.iq_coupling build/extracted/qvco_core.spice`, the
+same with and without resistance).
+
+With wire resistance (run C), the kick decays within 5 ns and the outputs
+settle about 1 mV apart, so the swing reads as a small negative number and no
+f0 is measured. The core does not start at tt and VTUNE 0.6 V, where the
+first hand sizing has its largest start-up margin (1.42, run A of *First hand
+sizing*). The port pads of the generator reach the core through stacks of
+single via cuts (one TopVia1 and one Via4 under each TopMetal1 pad). How much
+of the loss those stacks carry, and how much the drain and gate paths carry,
+is not yet separated. This stands as an open item (`scope:layout:resistance`).
+
+The extraction costs about 16 to 21 times the schematic. Magic writes each
+finger as a device of its own, 331 device lines against 20. *Design review
+of the dapsize plan*, DR-10, saw 4.4 times from splitting fingers alone on
+its rough core, so the fingers are the likely bulk of the cost, but that
+share was not measured apart here. The 1432 resistors add about 12 % to the
+cost of the capacitance-only extraction (run C against run B), about the
+spread that the machine's load alone gives.
+
+## 4. Bench budget
+
+*dapsize — design plan*, Section 10, sets the CI budget at 60 min for a whole
+`.ci/run`, with a design target of 45 min on a 2-core machine. Its CI
+benches add to about 4,150 extracted ns, and it allows them at most 1.35 s
+per extracted ns.
+
+The table below gives the time of those 4,150 ns at the measured costs.
 
 | cost per ns | one core | two cores |
 |---|---|---|
-| 5.3 s (signoff's extraction, fingers apart) | 11.8 h | 5.9 h |
-| 0.33 s (the schematic's) | 44 min | 22 min |
+| 5.0 s (signoff's extraction with wire resistance, run C) | 5.8 h | 2.9 h |
+| 4.5 s (signoff's extraction, capacitance only, run B) | 5.2 h | 2.6 h |
+| 1.35 s (the plan's limit) | 93 min | 47 min |
+| 0.24 s (the schematic, run C) | 17 min | 8 min |
 
-The design target is 90 min on 2 cores, so the benches can afford at most
-1.35 s per extracted ns. Signoff's extraction as it stands does not fit, by a
-factor of 4. The plan's own extraction (`make extract`, Sections 5 and 10)
-merges parallel fingers into one device with `ng` where LVS allows; it must
-bring the cost below 1.35 s/ns, and its cost is measured again when it lands.
-Until then this stays open in the `scope:layout:extraction` row. Where it does
-not fit, the bench design changes (shorter windows, fewer points), never the
-limits.
+Signoff's extraction does not fit, by a factor of 3.3 to 3.7. The project's own
+extraction (`make extract`, *dapsize — design plan*, Sections 5.4 and 10)
+merges parallel fingers into one device with `ng` where LVS allows. It must
+bring the cost below 1.35 s per ns, and its cost is measured again when it
+lands. Until then this stays open in the `scope:layout:extraction` row.
+Where the benches do not fit, the bench design changes (shorter windows,
+fewer points), never the limits.
 
-## Speed of `make gds`
+## 5. Speed of `make gds`
 
 `make gds` draws `build/gds/qvco_core.gds` in 18.1 s from a build folder
-without the PCell cache (KLayout measures the kit's PCells once, into
-`build/layout_work/pcell_geometry.json`) and in 4.4 s with it (the generator's
-own figure, printed by `make gds`, on this machine), against the one minute the
-first layout step allows.
+without the PCell cache and in 4.4 s with it, against the one minute that
+the first layout step allows (run A). KLayout measures the kit's PCells
+once, into `build/layout_work/pcell_geometry.json`. The figure is the
+generator's own, printed by `make gds`.
