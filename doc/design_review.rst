@@ -157,14 +157,22 @@ below.
      - medium
      - The input-to-output phase transfer is taken from one record of about
        2 us.
-     - Not built yet. The pn bench comes with step 10, row
-       ``scope:stretch:phase_noise``.
+     - Not built yet. The pn bench comes with step 10, named in row
+       ``scope:proof:monte_carlo``. Signoff prints the stretch row
+       ``phase_noise`` as not measured in every run.
    * - DR-12
      - The first step bundled the skeleton, sizing, layout and CI, too much
        for one step.
      - low
      - The order of work is split into steps of about three hours each.
      - The plan's Section 11. The first step landed as one change.
+
+The first round also asked for crossed corners (transistors against
+passives). Aligned corners are the extremes for the direction of most rows
+but not of every row, so the shortest bench of each block is run once at
+the crossings that the specification's ranges allow before the corners count
+as closed. This is not built yet and stands in row ``scope:proof:crossings``
+(step 6).
 
 3. Second review of the plan (cases 1 to 5)
 ===========================================
@@ -261,7 +269,8 @@ findings and their state are listed below.
        Each is judged by the simulated phase error at ff, VTUNE 0 and at ss,
        VTUNE 1.2 V.
      - Not built yet. The tank study comes with step 5, rows
-       ``ilfd:spec:phase_error_centre`` and ``scope:layout:spirals_symmetry``.
+       ``scope:layout:tank``, ``ilfd:spec:phase_error_centre`` and
+       ``scope:layout:spirals_symmetry``.
    * - TR-2
      - The ratio of the two quadrature modes' margins does not separate held
        from lost quadrature (first cut, run A: ratio 1.268 held at tt, 1.271
@@ -290,7 +299,8 @@ findings and their state are listed below.
        fitted on simulation. The two match forms are compared by the
        transient lock half-width at 0 dBm.
      - Not built yet. The lock-range model comes with step 3 and the match
-       choice with step 5, row ``scope:model:lock_range``.
+       choice with step 5, rows ``scope:model:lock_range`` and
+       ``scope:layout:tank``.
    * - TR-5
      - The field-check acceptance (5 % in L, 10 % in Q) is wider than the
        band margins, so an accepted model can hide a failing band edge.
@@ -299,5 +309,5 @@ findings and their state are listed below.
        (2.5 % per band edge at 5 % in L, Rp at ss by the Q error), or the
        chosen geometry is field-solved and held tighter.
      - Not built yet. The field check comes with step 5 and the margins
-       with step 6, rows ``ilfd:spec:lock_low_edge`` and
-       ``ilfd:spec:lock_high_edge``.
+       with step 6, rows ``scope:model:spiral_field``,
+       ``ilfd:spec:lock_low_edge`` and ``ilfd:spec:lock_high_edge``.

@@ -79,7 +79,7 @@ first hand sizing has its largest start-up margin (1.42, run A of *First hand
 sizing*). The port pads of the generator reach the core through stacks of
 single via cuts (one TopVia1 and one Via4 under each TopMetal1 pad). How much
 of the loss those stacks carry, and how much the drain and gate paths carry,
-is not yet separated. This stands as an open item (`scope:layout:resistance`).
+is not yet separated. This stands as an open item in the `ilfd:spec:startup_swing` row.
 
 The extraction costs about 16 to 21 times the schematic. Magic writes each
 finger as a device of its own, 331 device lines against 20. *Design review
