@@ -287,9 +287,9 @@ findings and their state are listed below.
      - medium
      - CI ends within 60 min, designed for 45 min on 2 cores. The CI benches
        are cut to about 4,150 extracted ns, with long forms outside CI.
-     - In part. ``.ci/run`` on a clean clone ends in about 80 s with no
-       bench yet. The bench costs are measured as each bench lands
-       (*Simulation budget*).
+     - In part. ``.ci/run`` on a clean clone of commit 11a34e2, with an
+       empty HOME, ends in 61 s with no bench yet. The bench costs are
+       measured as each bench lands (*Simulation budget*).
    * - TR-4
      - The match is chosen on a small-signal current that the channels
        cannot carry. A linear predictor overstates the lock half-width about
