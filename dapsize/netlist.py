@@ -82,9 +82,11 @@ def render_ilfd_core(sizing_path, root: Path = ROOT) -> str:
         raise sizing.SizingError(f"{sizing_path}: key 'cell' must be 'ilfd_core' for this netlist")
     core_path = Path(root) / sz["qvco_core"]
     core_text = render_qvco_core(core_path, root=root)
+
+    # core from its .subckt line, without its own banner
     return _env().get_template("ilfd_core.spice.j2").render(
         source=_rel(sizing_path, root), core_source=_rel(core_path, root),
-        qvco_core=core_text.split("\n", 1)[1], **{k: v for k, v in _groups(sz).items() if k != "qvco_core"})
+        qvco_core=core_text[core_text.index(".subckt"):], **{k: v for k, v in _groups(sz).items() if k != "qvco_core"})
 
 
 RENDER = {"qvco_core": render_qvco_core, "ilfd_core": render_ilfd_core}
