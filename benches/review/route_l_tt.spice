@@ -23,7 +23,7 @@ IB1 vdd ib1 dc {ibias}
 X1 vdd 0 rfin1 vtune ib1 ip1 im1 qp1 qm1 ilfd_core
 * n2: study copy with an ideal route L from each spiral's m pin to its output
 * lroute = 31 pH stands for the 60 um TopMetal2 route that First hand sizing,
-* Section 1, assumes.
+* Section 2.5, assumes.
 IB2 vdd ib2 dc {ibias}
 X2 vdd 0 rfin2 vtune ib2 ip2 im2 qp2 qm2 ilfd_core_study lroute={lroute}
 * n3: study copy without route, must equal n1
