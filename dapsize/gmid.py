@@ -4,9 +4,10 @@
 """gm/ID tables of sg13_lv_nmos and sg13_lv_pmos from ngspice sweeps.
 
 One table per device and corner holds, for each swept L, the per-W figures
-on a VGS x VDS grid at VSB = 0 and 27 C. PMOS figures are magnitudes, and
-its grid is in magnitudes too. ID, gm, gds, cgg and vth are the PSP model's
-operating-point values of the kit's inner device (n.XNAME.nsg13_lv_nmos,
+on a VSB x VGS x VDS grid at 27 C. PMOS figures are magnitudes, and its
+grid is in magnitudes too. The VSB axis is there because the core devices
+sit with their sources on node A, about 0.6 V above the body. ID, gm, gds,
+cgg, cgd and vth are the PSP model's operating-point values of the kit's inner device (n.XNAME.nsg13_lv_nmos,
 the N line of the kit's sg13_lv_nmos subcircuit in sg13g2_moslv_mod.lib)
 over one DC sweep:
 
@@ -15,12 +16,16 @@ over one DC sweep:
     gds_id_per_v   gds / ID                    1/V
     ft_ghz         gm / (2 pi cgg)             GHz
     cgg_ff_um      cgg + cgsol + cgdol         fF/um
+    cgd_ff_um      cgd + cgdol                 fF/um
+    cdg_ff_um      -Im(Ydg) / omega            fF/um
     cdd_ff_um      Im(Ydd) / omega             fF/um
     css_ff_um      Im(Yss) / omega             fF/um
+    gss_id_per_v   Re(Yss) / ID                1/V
     vth_v          vth                         V
 
-PSP's own cgg is intrinsic, so the overlap terms cgsol and cgdol are added.
-cdd and css come from AC runs at 100 MHz of two copies of each device, one
+PSP's own cgg and cgd are intrinsic, so the overlap terms are added. cdg,
+the drain charge against the gate voltage, is not cgd in saturation. cdd,
+css and gss (gm + gmb + gds seen from a driven source) come from AC runs at 100 MHz of two copies of each device, one
 driven at the drain and one at the source, with the other terminals at AC
 ground. The model's cdd + cgdol + cjd misses the effect of its source and
 drain resistances, by up to 11 % for the NMOS at L = 0.13 um.
@@ -52,7 +57,7 @@ TEMPLATES = Path(__file__).resolve().parent / "templates"
 TABLES = ROOT / "build" / "gmid"
 PLOT = ROOT / "doc" / "gmid.png"
 
-FORMAT = "dapsize-gmid-1"
+FORMAT = "dapsize-gmid-2"
 GENERATOR = "python -m dapsize.gmid sweep"
 
 # ----------------------------------------------------------------------
@@ -63,11 +68,14 @@ DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 CORNERS = ("tt", "ff", "ss")
 LENGTHS_UM = (0.13, 0.18, 0.25, 0.5, 1.0)
 
-# Device drawn in the sweep, 2.5 um fingers as in the core pairs
-W_UM = 10.0
-NG = 4
+# Device drawn in the sweep, 2.5 um fingers as in the core pairs. Each
+# device adds about 1 fF of gate capacitance that does not scale with W, so
+# the device is as wide as the core pair's to keep that share near 1 %.
+W_UM = 100.0
+NG = 40
 
 # Grids in mV, magnitudes
+VSB_MV = (0, 1000, 250)
 VGS_MV = (0, 1500, 25)
 VDS_MV = (25, 1500, 25)
 
@@ -82,8 +90,11 @@ QUANTITIES = {
     "gds_id_per_v": "log",
     "ft_ghz":       "derived",
     "cgg_ff_um":    "linear",
+    "cgd_ff_um":    "linear",
+    "cdg_ff_um":    "linear",
     "cdd_ff_um":    "linear",
     "css_ff_um":    "linear",
+    "gss_id_per_v": "linear",
     "vth_v":        "linear",
 }
 UNITS = {
@@ -92,13 +103,16 @@ UNITS = {
     "gds_id_per_v": "1/V",
     "ft_ghz":       "GHz",
     "cgg_ff_um":    "fF/um",
+    "cgd_ff_um":    "fF/um",
+    "cdg_ff_um":    "fF/um",
     "cdd_ff_um":    "fF/um",
     "css_ff_um":    "fF/um",
+    "gss_id_per_v": "1/V",
     "vth_v":        "V",
 }
 
 # PSP operating-point vectors read per device
-VECTORS = ("ide", "gm", "gds", "vth", "cgg", "cgsol", "cgdol", "cdd", "cjd", "css", "cjs")
+VECTORS = ("ide", "gm", "gds", "vth", "cgg", "cgd", "cgsol", "cgdol", "cdd", "cjd", "css", "cjs")
 
 # Kit files that the tables depend on, relative to the kit
 KIT_FILES = (
@@ -224,7 +238,7 @@ def _vector(device: str, index: int, name: str) -> str:
 
 
 def _currents(count: int) -> list[str]:
-    return [f"i(v{kind}{i})" for i in range(count) for kind in ("ad", "as")]
+    return [f"i(v{kind}{i})" for i in range(count) for kind in ("ad", "as", "gd")]
 
 
 def render_sweep(device: str, corner: str, lengths_um=LENGTHS_UM, data: str = "sweep.txt",
@@ -233,7 +247,7 @@ def render_sweep(device: str, corner: str, lengths_um=LENGTHS_UM, data: str = "s
     _check_device(device)
     _check_corner(corner)
     sign = -1 if device.endswith("pmos") else 1
-    vgs, vds = grid(VGS_MV), grid(VDS_MV)
+    vsb, vgs, vds = grid(VSB_MV), grid(VGS_MV), grid(VDS_MV)
     step_vgs, step_vds = VGS_MV[2] / 1000.0, VDS_MV[2] / 1000.0
     return _env().get_template("gmid_sweep.sp.j2").render(
         deck=f"{device}_{corner}.sp", device=device, corner=corner, w_um=_fmt(W_UM), ng=NG,
@@ -244,6 +258,7 @@ def render_sweep(device: str, corner: str, lengths_um=LENGTHS_UM, data: str = "s
              "count": len(vgs)},
         vds={"start": _fmt(sign * vds[0]), "stop": _fmt(sign * vds[-1]), "step": _fmt(sign * step_vds),
              "count": len(vds)},
+        vsb={"start": _fmt(-sign * vsb[0]), "step": _fmt(-sign * VSB_MV[2] / 1000.0), "count": len(vsb)},
         data=data, caps=caps, ac_hz=f"{AC_HZ:.6g}")
 
 
@@ -289,33 +304,40 @@ def _check_bias(path: Path, node: str, got: np.ndarray, want: np.ndarray) -> Non
 def tabulate(dc: np.ndarray, ac: np.ndarray, device: str, lengths_um, paths: tuple[Path, Path]) -> dict:
     """Per-W table arrays (L, VGS, VDS) from the two data files of one sweep.
 
-    dc holds v(g), v(d) and the operating-point vectors of each device, ac
-    the bias and the drain and source currents of the AC copies.
+    dc holds v(g), v(d), v(b) and the operating-point vectors of each
+    device, ac the bias and the drain, source and gate-driven drain currents
+    of the AC copies.
     """
-    vgs, vds = grid(VGS_MV), grid(VDS_MV)
-    shape = (len(vgs), len(vds))
+    vsb, vgs, vds = grid(VSB_MV), grid(VGS_MV), grid(VDS_MV)
+    shape = (len(vsb), len(vgs), len(vds))
     sign = -1 if device.endswith("pmos") else 1
-    want_g = np.repeat(vgs, len(vds))
-    want_d = np.tile(vds, len(vgs))
+    want_b = np.repeat(vsb, len(vgs) * len(vds))
+    want_g = np.tile(np.repeat(vgs, len(vds)), len(vsb))
+    want_d = np.tile(vds, len(vsb) * len(vgs))
 
-    # bias columns against the grid, VDS inner
+    # bias columns against the grid, VDS inner, VSB outer
     _check_bias(paths[0], "v(g)", sign * dc[:, 0], want_g)
     _check_bias(paths[0], "v(d)", sign * dc[:, 1], want_d)
-    _check_bias(paths[1], "the gate bias", sign * ac[:, 0], want_g)
-    _check_bias(paths[1], "the drain bias", sign * ac[:, 1], want_d)
+    _check_bias(paths[0], "v(b)", -sign * dc[:, 2], want_b)
+    _check_bias(paths[1], "the body bias", -sign * ac[:, 0], want_b)
+    _check_bias(paths[1], "the gate bias", sign * ac[:, 1], want_g)
+    _check_bias(paths[1], "the drain bias", sign * ac[:, 2], want_d)
 
     omega = 2 * math.pi * AC_HZ
     tables = {q: np.empty((len(lengths_um),) + shape) for q in QUANTITIES}
     for i, l_um in enumerate(lengths_um):
-        v = {name: dc[:, 2 + i * len(VECTORS) + k].reshape(shape) for k, name in enumerate(VECTORS)}
+        v = {name: dc[:, 3 + i * len(VECTORS) + k].reshape(shape) for k, name in enumerate(VECTORS)}
         ident = np.abs(v["ide"])
         cgg = v["cgg"] + v["cgsol"] + v["cgdol"]
+        cgd = v["cgd"] + v["cgdol"]
 
-        # into-terminal currents of the AC copies, imaginary parts
-        cdd = -ac[:, 2 + 4 * i + 1].reshape(shape) / omega
-        css = -ac[:, 2 + 4 * i + 3].reshape(shape) / omega
+        # into-terminal currents of the AC copies
+        cdd = -ac[:, 3 + 6 * i + 1].reshape(shape) / omega
+        css = -ac[:, 3 + 6 * i + 3].reshape(shape) / omega
+        gss = -ac[:, 3 + 6 * i + 2].reshape(shape)
+        cdg = ac[:, 3 + 6 * i + 5].reshape(shape) / omega
         for name, array, where in (("drain current", ident, paths[0]), ("gds", v["gds"], paths[0]),
-                                   ("cgg", cgg, paths[0]),
+                                   ("cgg", cgg, paths[0]), ("cgd", cgd, paths[0]), ("cdg", cdg, paths[1]),
                                    ("cdd", cdd, paths[1]), ("css", css, paths[1])):
             if np.any(array <= 0):
                 raise GmidError(f"{where}: {name} <= 0 at L={l_um:g} um")
@@ -325,8 +347,11 @@ def tabulate(dc: np.ndarray, ac: np.ndarray, device: str, lengths_um, paths: tup
         tables["gds_id_per_v"][i] = v["gds"] / ident
         tables["ft_ghz"][i] = v["gm"] / (2 * math.pi * cgg) * 1e-9
         tables["cgg_ff_um"][i] = cgg / W_UM * 1e15
+        tables["cgd_ff_um"][i] = cgd / W_UM * 1e15
+        tables["cdg_ff_um"][i] = cdg / W_UM * 1e15
         tables["cdd_ff_um"][i] = cdd / W_UM * 1e15
         tables["css_ff_um"][i] = css / W_UM * 1e15
+        tables["gss_id_per_v"][i] = gss / ident
         tables["vth_v"][i] = np.abs(v["vth"])
     return tables
 
@@ -370,10 +395,10 @@ def sweep_one(device: str, corner: str, out_dir: Path, lengths_um=LENGTHS_UM, ki
     deck.write_text(render_sweep(device, corner, lengths_um, data=data.name, caps=caps.name))
     run_ngspice(deck, kit)
 
-    names = ["v(g)", "v(d)"] + [_vector(device, i, n) for i in range(len(lengths_um)) for n in VECTORS]
-    rows = len(grid(VGS_MV)) * len(grid(VDS_MV))
+    names = ["v(g)", "v(d)", "v(b)"] + [_vector(device, i, n) for i in range(len(lengths_um)) for n in VECTORS]
+    rows = len(grid(VSB_MV)) * len(grid(VGS_MV)) * len(grid(VDS_MV))
     dc = read_wrdata(data, len(names), rows, names)
-    ac = read_wrdata(caps, 2 + 2 * len(_currents(len(lengths_um))), rows)
+    ac = read_wrdata(caps, 3 + 2 * len(_currents(len(lengths_um))), rows)
     tables = tabulate(dc, ac, device, lengths_um, (data, caps))
 
     header = {
@@ -387,10 +412,10 @@ def sweep_one(device: str, corner: str, out_dir: Path, lengths_um=LENGTHS_UM, ki
         "w_um":        W_UM,
         "ng":          NG,
         "temp_c":      TEMP_C,
-        "vsb_v":       0.0,
         "magnitudes":  device.endswith("pmos"),
         "units":       UNITS,
         "l_um":        [float(l) for l in lengths_um],
+        "vsb_v":       [float(v) for v in grid(VSB_MV)],
         "vgs_v":       [float(v) for v in grid(VGS_MV)],
         "vds_v":       [float(v) for v in grid(VDS_MV)],
     }
@@ -425,6 +450,7 @@ class Table:
     device: str
     corner: str
     l_um: np.ndarray
+    vsb_v: np.ndarray
     vgs_v: np.ndarray
     vds_v: np.ndarray
     values: dict
@@ -470,11 +496,12 @@ def load_table(path: Path) -> Table:
         if not isinstance(data.get(key), str):
             raise GmidError(f"{path}: key '{key}' is missing or not a string")
     l_um = _axis(data, "l_um", path, 1)
+    vsb = _axis(data, "vsb_v", path, 1)
     vgs, vds = _axis(data, "vgs_v", path, 2), _axis(data, "vds_v", path, 2)
     tables = data.get("tables")
     if not isinstance(tables, dict):
         raise GmidError(f"{path}: key 'tables' is missing or not an object")
-    shape = (l_um.size, vgs.size, vds.size)
+    shape = (l_um.size, vsb.size, vgs.size, vds.size)
     values = {}
     for name, scale in QUANTITIES.items():
         if name not in tables:
@@ -484,13 +511,13 @@ def load_table(path: Path) -> Table:
         except (TypeError, ValueError):
             raise GmidError(f"{path}: quantity '{name}' is not a regular array of numbers") from None
         if array.shape != shape:
-            raise GmidError(f"{path}: quantity '{name}' has shape {array.shape}, the grid is {shape} (L, VGS, VDS)")
+            raise GmidError(f"{path}: quantity '{name}' has shape {array.shape}, the grid is {shape} (L, VSB, VGS, VDS)")
         if not np.all(np.isfinite(array)):
             raise GmidError(f"{path}: quantity '{name}' holds non-finite values")
         if (scale == "log" or name == "cgg_ff_um") and np.any(array <= 0):
             raise GmidError(f"{path}: quantity '{name}' holds values <= 0")
         values[name] = array
-    return Table(path, data["device"], data["corner"], l_um, vgs, vds, values)
+    return Table(path, data["device"], data["corner"], l_um, vsb, vgs, vds, values)
 
 
 _CACHE: dict = {}
@@ -529,6 +556,8 @@ def _weights(axis: np.ndarray, x: float, name: str, where: Path) -> tuple[int, n
     tol = 1e-9
     if not (axis[0] - tol <= x <= axis[-1] + tol):
         raise GmidError(f"{name}={x:g} V is outside the grid of {where} ({axis[0]:g} to {axis[-1]:g} V)")
+    if axis.size == 1:
+        return 0, np.ones(1)
     x = float(np.clip(x, axis[0], axis[-1]))
     order = min(4, axis.size)
     cell = int(np.clip(np.searchsorted(axis, x, side="right") - 1, 0, axis.size - 2))
@@ -542,12 +571,13 @@ def _weights(axis: np.ndarray, x: float, name: str, where: Path) -> tuple[int, n
     return first, weights
 
 
-def _interp(values: np.ndarray, scale: str, wi: tuple, wj: tuple) -> float:
-    (i, a), (j, b) = wi, wj
-    block = values[i:i + a.size, j:j + b.size]
+def _interp(values: np.ndarray, scale: str, wb: tuple, wi: tuple, wj: tuple) -> float:
+    (h, c), (i, a), (j, b) = wb, wi, wj
+    block = values[h:h + c.size, i:i + a.size, j:j + b.size]
     if scale == "log":
-        return float(np.exp(a @ np.log(block) @ b))
-    return float(a @ block @ b)
+        block = np.log(block)
+    value = float(np.einsum("h,hij,i,j->", c, block, a, b))
+    return math.exp(value) if scale == "log" else value
 
 
 def _check_quantity(quantity: str, extra: tuple = ()) -> None:
@@ -555,19 +585,19 @@ def _check_quantity(quantity: str, extra: tuple = ()) -> None:
         raise GmidError(f"unknown quantity '{quantity}' (known: {', '.join(tuple(QUANTITIES) + extra)})")
 
 
-def _at(tab: Table, k: int, quantity: str, wi: tuple, wj: tuple) -> float:
+def _at(tab: Table, k: int, quantity: str, wi: tuple, wj: tuple, wb: tuple) -> float:
     if quantity == "ft_ghz":
         # uS/um over fF/um is 1e9 rad/s
-        return (_at(tab, k, "id_w_ua_um", wi, wj) * _at(tab, k, "gm_id_per_v", wi, wj)
-                / (2 * math.pi * _at(tab, k, "cgg_ff_um", wi, wj)))
-    return _interp(tab.values[quantity][k], QUANTITIES[quantity], wi, wj)
+        return (_at(tab, k, "id_w_ua_um", wi, wj, wb) * _at(tab, k, "gm_id_per_v", wi, wj, wb)
+                / (2 * math.pi * _at(tab, k, "cgg_ff_um", wi, wj, wb)))
+    return _interp(tab.values[quantity][k], QUANTITIES[quantity], wb, wi, wj)
 
 
 def lookup(device: str, corner: str, l_um: float, quantity: str, vgs: float, vds: float,
-           table_dir: Path | None = None) -> float:
-    """One quantity at (VGS, VDS), interpolated on the grid (magnitudes for PMOS).
+           table_dir: Path | None = None, vsb: float = 0.0) -> float:
+    """One quantity at (VSB, VGS, VDS), interpolated on the grid (magnitudes for PMOS).
 
-    Cubic interpolation in both directions. id_w_ua_um and gds_id_per_v are
+    Cubic interpolation in each direction. id_w_ua_um and gds_id_per_v are
     interpolated in their logarithms, because ID changes by a decade per
     80 mV below threshold and gds by as much over the first 100 mV of VDS.
     ft_ghz is formed from the interpolated ID/W, gm/ID and cgg,
@@ -576,9 +606,25 @@ def lookup(device: str, corner: str, l_um: float, quantity: str, vgs: float, vds
     _check_quantity(quantity)
     tab = table(device, corner, table_dir)
     k = tab.l_index(l_um)
+    wb = _weights(tab.vsb_v, vsb, "VSB", tab.path)
     wi = _weights(tab.vgs_v, vgs, "VGS", tab.path)
     wj = _weights(tab.vds_v, vds, "VDS", tab.path)
-    return _at(tab, k, quantity, wi, wj)
+    return _at(tab, k, quantity, wi, wj, wb)
+
+
+def column(device: str, corner: str, l_um: float, quantity: str, vds: float, table_dir: Path | None = None,
+           vsb: float = 0.0) -> tuple[np.ndarray, np.ndarray]:
+    """One quantity on the VGS grid at one (VSB, VDS), interpolated as lookup does."""
+    _check_quantity(quantity)
+    if quantity == "ft_ghz":
+        raise GmidError("ft_ghz has no column; form it from id_w_ua_um, gm_id_per_v and cgg_ff_um")
+    tab = table(device, corner, table_dir)
+    k = tab.l_index(l_um)
+    (h, c), (j, b) = _weights(tab.vsb_v, vsb, "VSB", tab.path), _weights(tab.vds_v, vds, "VDS", tab.path)
+    block = tab.values[quantity][k][h:h + c.size, :, j:j + b.size]
+    if QUANTITIES[quantity] == "log":
+        return tab.vgs_v.copy(), np.exp(np.einsum("h,hij,j->i", c, np.log(block), b))
+    return tab.vgs_v.copy(), np.einsum("h,hij,j->i", c, block, b)
 
 
 # Bisection steps for the VGS of a given gm/ID, 2^-40 of a grid step
@@ -586,7 +632,7 @@ GMID_BISECTIONS = 40
 
 
 def by_gmid(device: str, corner: str, l_um: float, gm_id: float, vds: float, quantity: str,
-            table_dir: Path | None = None) -> float:
+            table_dir: Path | None = None, vsb: float = 0.0) -> float:
     """One quantity at a given gm/ID and VDS; quantity 'vgs_v' gives the bias.
 
     gm/ID at this VDS is taken from its peak towards higher VGS, where it
@@ -596,9 +642,10 @@ def by_gmid(device: str, corner: str, l_um: float, gm_id: float, vds: float, qua
     _check_quantity(quantity, extra=("vgs_v",))
     tab = table(device, corner, table_dir)
     k = tab.l_index(l_um)
+    wb = _weights(tab.vsb_v, vsb, "VSB", tab.path)
     wj = _weights(tab.vds_v, vds, "VDS", tab.path)
-    j, b = wj
-    column = tab.values["gm_id_per_v"][k][:, j:j + b.size] @ b
+    (h, c), (j, b) = wb, wj
+    column = np.einsum("h,hij,j->i", c, tab.values["gm_id_per_v"][k][h:h + c.size, :, j:j + b.size], b)
 
     top = int(np.argmax(column))
     end = top
@@ -616,7 +663,7 @@ def by_gmid(device: str, corner: str, l_um: float, gm_id: float, vds: float, qua
     low, high = float(tab.vgs_v[cell]), float(tab.vgs_v[cell + 1])
     for _ in range(GMID_BISECTIONS):
         mid = 0.5 * (low + high)
-        value = _at(tab, k, "gm_id_per_v", _weights(tab.vgs_v, mid, "VGS", tab.path), wj)
+        value = _at(tab, k, "gm_id_per_v", _weights(tab.vgs_v, mid, "VGS", tab.path), wj, wb)
         if value > gm_id:
             low = mid
         else:
@@ -624,17 +671,18 @@ def by_gmid(device: str, corner: str, l_um: float, gm_id: float, vds: float, qua
     vgs = 0.5 * (low + high)
     if quantity == "vgs_v":
         return vgs
-    return _at(tab, k, quantity, _weights(tab.vgs_v, vgs, "VGS", tab.path), wj)
+    return _at(tab, k, quantity, _weights(tab.vgs_v, vgs, "VGS", tab.path), wj, wb)
 
 
 # ----------------------------------------------------------------------
 # Direct operating point
 # ----------------------------------------------------------------------
 
-OP_FIGURES = ("id_a", "gm_s", "cgg_f", "gds_s", "cdd_f", "css_f")
+OP_FIGURES = ("id_a", "gm_s", "cgg_f", "cdg_f", "gds_s", "cdd_f", "cgd_f", "css_f", "gss_s")
 
 
-def op_point(device: str, corner: str, l_um: float, vgs: float, vds: float, work: Path) -> dict:
+def op_point(device: str, corner: str, l_um: float, vgs: float, vds: float, work: Path,
+             vsb: float = 0.0) -> dict:
     """Table quantities (without vth_v) of one bias point from a separate ngspice deck.
 
     The deck (dapsize/templates/gmid_op.sp.j2) takes ID from the .op and
@@ -649,7 +697,7 @@ def op_point(device: str, corner: str, l_um: float, vgs: float, vds: float, work
     deck = work / f"op_{device}_{corner}.sp"
     deck.write_text(_env().get_template("gmid_op.sp.j2").render(
         deck=deck.name, device=device, corner=corner, w_um=_fmt(W_UM), ng=NG, l_um=_fmt(l_um),
-        vg=f"{sign * vgs:.9g}", vd=f"{sign * vds:.9g}", ac_hz=f"{AC_HZ:.6g}"))
+        vg=f"{sign * vgs:.9g}", vd=f"{sign * vds:.9g}", vb=f"{-sign * vsb:.9g}", ac_hz=f"{AC_HZ:.6g}"))
     log = run_ngspice(deck, kit)
 
     found = dict(re.findall(r"^(\w+) = (\S+)$", log, re.MULTILINE))
@@ -659,7 +707,7 @@ def op_point(device: str, corner: str, l_um: float, vgs: float, vds: float, work
         raise GmidError(f"{deck.with_suffix('.log')}: figure {err} is missing") from None
     except ValueError:
         raise GmidError(f"{deck.with_suffix('.log')}: unparsed figure in {found}") from None
-    for name in ("id_a", "gm_s", "cgg_f", "cdd_f", "css_f"):
+    for name in ("id_a", "gm_s", "cgg_f", "cdg_f", "cdd_f", "cgd_f", "css_f", "gss_s"):
         if fig[name] <= 0:
             raise GmidError(f"{deck.with_suffix('.log')}: {name} = {fig[name]:g} is not positive")
     return {
@@ -668,8 +716,11 @@ def op_point(device: str, corner: str, l_um: float, vgs: float, vds: float, work
         "gds_id_per_v": fig["gds_s"] / fig["id_a"],
         "ft_ghz":       fig["gm_s"] / (2 * math.pi * fig["cgg_f"]) * 1e-9,
         "cgg_ff_um":    fig["cgg_f"] / W_UM * 1e15,
+        "cgd_ff_um":    fig["cgd_f"] / W_UM * 1e15,
+        "cdg_ff_um":    fig["cdg_f"] / W_UM * 1e15,
         "cdd_ff_um":    fig["cdd_f"] / W_UM * 1e15,
         "css_ff_um":    fig["css_f"] / W_UM * 1e15,
+        "gss_id_per_v": fig["gss_s"] / fig["id_a"],
     }
 
 
@@ -696,10 +747,11 @@ def figure(table_dir: Path | None = None):
         for col, device in enumerate(DEVICES):
             tab = table(device, corner, table_dir)
             j, b = _weights(tab.vds_v, PLOT_VDS_V, "VDS", tab.path)
+            h = int(np.flatnonzero(tab.vsb_v == 0.0)[0])
             ax_id, ax_ft = axes[row, 2 * col], axes[row, 2 * col + 1]
             for k, l_um in enumerate(tab.l_um):
                 def at(name):
-                    return tab.values[name][k][:, j:j + b.size] @ b
+                    return tab.values[name][k][h][:, j:j + b.size] @ b
                 gm_id = at("gm_id_per_v")
                 ax_id.semilogx(at("id_w_ua_um"), gm_id, label=f"L = {l_um:g} um")
                 ax_ft.semilogy(gm_id, at("ft_ghz"), label=f"L = {l_um:g} um")
@@ -751,6 +803,7 @@ def main(argv=None) -> int:
     pt.add_argument("l_um", type=float)
     pt.add_argument("vgs", type=float)
     pt.add_argument("vds", type=float)
+    pt.add_argument("--vsb", type=float, default=0.0, help="source above body, V (default 0)")
     pt.add_argument("--tables", default=str(TABLES), help="folder of the tables (default build/gmid)")
     args = ap.parse_args(argv)
 
@@ -766,8 +819,8 @@ def main(argv=None) -> int:
         elif args.cmd == "point":
             tables = Path(args.tables)
             bias = (args.device, args.corner, args.l_um)
-            looked = {name: lookup(*bias, name, args.vgs, args.vds, tables) for name in QUANTITIES}
-            direct = op_point(*bias, args.vgs, args.vds, tables / "run" / "point")
+            looked = {name: lookup(*bias, name, args.vgs, args.vds, tables, args.vsb) for name in QUANTITIES}
+            direct = op_point(*bias, args.vgs, args.vds, tables / "run" / "point", args.vsb)
             print(f"{'quantity':<14} {'table':>12} {'direct':>12} {'error %':>9}")
             for name, value in direct.items():
                 print(f"{name:<14} {looked[name]:>12.5g} {value:>12.5g} {100 * (looked[name] / value - 1):>9.3f}")

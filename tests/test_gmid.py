@@ -38,22 +38,32 @@ def grid_spec():
 # Table against a direct ngspice run
 # ----------------------------------------------------------------------
 
-# Points between grid nodes in VGS and VDS, and one on a node
+# Points between grid nodes in VSB, VGS and VDS, and one on a node; the
+# first is the core pair's bias of the first hand sizing at tt
 POINTS = [
-    (NMOS, "tt", 0.13, 0.5125, 0.6125),
-    (NMOS, "ss", 0.5, 0.8, 0.6),
-    (PMOS, "tt", 0.5, 0.6125, 0.3125),
+    (NMOS, "tt", 0.13, 0.542, 0.542, 0.658),
+    (NMOS, "tt", 0.13, 0.5125, 0.6125, 0.0),
+    (NMOS, "ss", 0.5, 0.8, 0.6, 0.0),
+    (PMOS, "tt", 0.5, 0.6125, 0.3125, 0.3),
 ]
 
 
-@pytest.mark.parametrize("device,corner,l_um,vgs,vds", POINTS)
-def test_table_agrees_with_direct_op(tables, tmp_path, device, corner, l_um, vgs, vds):
-    direct = gmid.op_point(device, corner, l_um, vgs, vds, tmp_path)
-    compared = ("id_w_ua_um", "gm_id_per_v", "gds_id_per_v", "ft_ghz", "cgg_ff_um", "cdd_ff_um", "css_ff_um")
+@pytest.mark.parametrize("device,corner,l_um,vgs,vds,vsb", POINTS)
+def test_table_agrees_with_direct_op(tables, tmp_path, device, corner, l_um, vgs, vds, vsb):
+    direct = gmid.op_point(device, corner, l_um, vgs, vds, tmp_path, vsb)
+    compared = ("id_w_ua_um", "gm_id_per_v", "gds_id_per_v", "ft_ghz", "cgg_ff_um", "cgd_ff_um", "cdg_ff_um",
+                "cdd_ff_um", "css_ff_um", "gss_id_per_v")
     assert set(direct) == set(compared)
     for name in compared:
-        table = gmid.lookup(device, corner, l_um, name, vgs, vds, tables)
+        table = gmid.lookup(device, corner, l_um, name, vgs, vds, tables, vsb)
         assert table == pytest.approx(direct[name], rel=POINT_TOL), name
+
+
+def test_body_bias_raises_vth_and_lowers_the_current(tables):
+    at = {vsb: gmid.lookup(NMOS, "tt", 0.13, "id_w_ua_um", 0.6, 0.6, tables, vsb) for vsb in (0.0, 0.6)}
+    vth = {vsb: gmid.lookup(NMOS, "tt", 0.13, "vth_v", 0.6, 0.6, tables, vsb) for vsb in (0.0, 0.6)}
+    assert at[0.6] < 0.7 * at[0.0]
+    assert vth[0.6] > vth[0.0] + 0.05
 
 
 def test_direct_op_in_the_expected_range(tmp_path):
@@ -72,14 +82,16 @@ def test_direct_op_in_the_expected_range(tmp_path):
 def test_gm_id_falls_as_id_rises_nmos_tt_013(tables):
     tab = gmid.table(NMOS, "tt", tables)
     k = tab.l_index(0.13)
-    for j in range(tab.vds_v.size):
-        id_w = tab.values["id_w_ua_um"][k][:, j]
-        gm_id = tab.values["gm_id_per_v"][k][:, j]
-        top = int(np.argmax(gm_id))
-        # peak below threshold, then gm/ID falls as ID/W rises at every step
-        assert id_w[top] < 1.0, tab.vds_v[j]
-        assert np.all(np.diff(id_w[top:]) > 0), tab.vds_v[j]
-        assert np.all(np.diff(gm_id[top:]) < 0), tab.vds_v[j]
+    for h in range(tab.vsb_v.size):
+        for j in range(tab.vds_v.size):
+            id_w = tab.values["id_w_ua_um"][k][h][:, j]
+            gm_id = tab.values["gm_id_per_v"][k][h][:, j]
+            top = int(np.argmax(gm_id))
+            # peak below threshold, then gm/ID falls as ID/W rises at every step
+            where = (tab.vsb_v[h], tab.vds_v[j])
+            assert id_w[top] < 1.0, where
+            assert np.all(np.diff(id_w[top:]) > 0), where
+            assert np.all(np.diff(gm_id[top:]) < 0), where
 
 
 def test_gm_id_below_the_thermal_limit(tables):
@@ -142,6 +154,14 @@ def test_vds_below_grid_fails(tables):
         gmid.lookup(NMOS, "tt", 0.13, "gm_id_per_v", 0.6, vds[0] - 1e-6, tables)
 
 
+def test_vsb_past_the_grid_fails(tables):
+    with pytest.raises(GmidError, match=r"VSB=1.* outside the grid .*\(0 to 1 V\)"):
+        gmid.lookup(NMOS, "tt", 0.13, "id_w_ua_um", 0.6, 0.6, tables, 1.0 + 1e-6)
+    with pytest.raises(GmidError, match=r"VSB=-1e-06 V is outside the grid"):
+        gmid.lookup(NMOS, "tt", 0.13, "id_w_ua_um", 0.6, 0.6, tables, -1e-6)
+    assert gmid.lookup(NMOS, "tt", 0.13, "id_w_ua_um", 0.6, 0.6, tables, 1.0 - 1e-6) > 0
+
+
 def test_points_just_inside_the_edges_pass(tables):
     vgs, vds = grid_spec()
     for g, d in ((vgs[-1] - 1e-6, 0.6), (vgs[0] + 1e-6, 0.6), (0.6, vds[0] + 1e-6), (0.6, vds[-1] - 1e-6),
@@ -178,7 +198,7 @@ def test_by_gmid_round_trip(tables, gm_id):
 def test_by_gmid_range_edges(tables):
     tab = gmid.table(NMOS, "tt", tables)
     j = int(np.flatnonzero(np.isclose(tab.vds_v, 0.6))[0])
-    column = tab.values["gm_id_per_v"][tab.l_index(0.13)][:, j]
+    column = tab.values["gm_id_per_v"][tab.l_index(0.13)][0][:, j]
     peak, least = column.max(), column[-1]
     assert gmid.by_gmid(NMOS, "tt", 0.13, peak - 1e-9, 0.6, "vgs_v", tables) >= 0
     assert gmid.by_gmid(NMOS, "tt", 0.13, least + 1e-9, 0.6, "vgs_v", tables) <= 1.5
@@ -201,7 +221,7 @@ def test_ft_is_gm_over_cgg(tables):
 # ----------------------------------------------------------------------
 
 def synthetic(tmp_path, gm_id_of, device=NMOS, corner="tt"):
-    """A table on a 5 x 4 grid with known functions of VGS and VDS."""
+    """A table on a 1 x 5 x 4 grid with known functions of VGS and VDS, VSB 0 alone."""
     vgs = np.array([0.0, 0.1, 0.2, 0.3, 0.4])
     vds = np.array([0.1, 0.2, 0.3, 0.4])
     g, d = np.meshgrid(vgs, vds, indexing="ij")
@@ -211,13 +231,17 @@ def synthetic(tmp_path, gm_id_of, device=NMOS, corner="tt"):
         "gds_id_per_v": 0.1 + d,
         "ft_ghz":       np.ones_like(g),
         "cgg_ff_um":    1 + g ** 3 - 2 * d ** 2 + g * d,
+        "cgd_ff_um":    np.ones_like(g),
+        "cdg_ff_um":    np.ones_like(g),
         "cdd_ff_um":    np.ones_like(g),
         "css_ff_um":    np.ones_like(g),
+        "gss_id_per_v": np.ones_like(g),
         "vth_v":        0.4 + 0 * g,
     }
-    header = {"format": gmid.FORMAT, "device": device, "corner": corner, "l_um": [0.13],
+    header = {"format": gmid.FORMAT, "device": device, "corner": corner, "l_um": [0.13], "vsb_v": [0.0],
               "vgs_v": vgs.tolist(), "vds_v": vds.tolist()}
-    gmid.write_table(tmp_path / gmid.table_name(device, corner), header, {k: v[None] for k, v in values.items()})
+    gmid.write_table(tmp_path / gmid.table_name(device, corner), header,
+                     {k: v[None, None] for k, v in values.items()})
     return tmp_path
 
 
@@ -289,14 +313,14 @@ def test_table_with_a_missing_quantity_fails(tables, tmp_path):
 
 
 def test_table_with_a_short_row_fails(tables, tmp_path):
-    folder = _edited(tables, tmp_path, lambda d: d["tables"]["gm_id_per_v"][0][3].pop())
+    folder = _edited(tables, tmp_path, lambda d: d["tables"]["gm_id_per_v"][0][1][3].pop())
     with pytest.raises(GmidError, match=r"sg13_lv_nmos_tt\.json: quantity 'gm_id_per_v' is not a regular array"):
         gmid.lookup(NMOS, "tt", 0.13, "id_w_ua_um", 0.6, 0.6, folder)
 
 
 def test_table_with_a_text_value_fails(tables, tmp_path):
     def edit(d):
-        d["tables"]["vth_v"][1][2][3] = "0.4V"
+        d["tables"]["vth_v"][1][0][2][3] = "0.4V"
     folder = _edited(tables, tmp_path, edit)
     with pytest.raises(GmidError, match=r"quantity 'vth_v' is not a regular array of numbers"):
         gmid.lookup(NMOS, "tt", 0.13, "vth_v", 0.6, 0.6, folder)
@@ -304,7 +328,7 @@ def test_table_with_a_text_value_fails(tables, tmp_path):
 
 def test_table_with_a_zero_current_fails(tables, tmp_path):
     def edit(d):
-        d["tables"]["id_w_ua_um"][0][0][0] = 0.0
+        d["tables"]["id_w_ua_um"][0][0][0][0] = 0.0
     folder = _edited(tables, tmp_path, edit)
     with pytest.raises(GmidError, match=r"quantity 'id_w_ua_um' holds values <= 0"):
         gmid.lookup(NMOS, "tt", 0.13, "id_w_ua_um", 0.6, 0.6, folder)
@@ -320,7 +344,7 @@ def test_table_with_an_unsorted_grid_fails(tables, tmp_path):
 
 def test_table_of_another_format_fails(tables, tmp_path):
     folder = _edited(tables, tmp_path, lambda d: d.update(format="other-1"))
-    with pytest.raises(GmidError, match=r"format is 'other-1', expected 'dapsize-gmid-1'"):
+    with pytest.raises(GmidError, match=r"format is 'other-1', expected 'dapsize-gmid-2'"):
         gmid.lookup(NMOS, "tt", 0.13, "id_w_ua_um", 0.6, 0.6, folder)
 
 
@@ -353,11 +377,13 @@ def test_sweep_data_missing_or_empty_fails(tmp_path):
 
 def test_sweep_bias_off_the_grid_fails(tmp_path):
     vgs, vds = grid_spec()
-    rows = vgs.size * vds.size
-    dc = np.zeros((rows, 2 + len(gmid.VECTORS)))
-    dc[:, 0] = np.repeat(vgs, vds.size)
-    dc[:, 1] = np.tile(vds, vgs.size) + 0.001
-    ac = np.zeros((rows, 6))
+    vsb = gmid.grid(gmid.VSB_MV)
+    rows = vsb.size * vgs.size * vds.size
+    dc = np.zeros((rows, 3 + len(gmid.VECTORS)))
+    dc[:, 0] = np.tile(np.repeat(vgs, vds.size), vsb.size)
+    dc[:, 1] = np.tile(vds, vsb.size * vgs.size) + 0.001
+    dc[:, 2] = -np.repeat(vsb, vgs.size * vds.size)
+    ac = np.zeros((rows, 9))
     with pytest.raises(GmidError, match=r"sweep\.txt: v\(d\) does not follow the grid"):
         gmid.tabulate(dc, ac, NMOS, (0.13,), (tmp_path / "sweep.txt", tmp_path / "caps.txt"))
 
