@@ -19,10 +19,20 @@ INSTANCES = {
     "varactor": "Mv1 Mv2 Mv3 Mv4",
     "bias_r": "R1",
     "bias_c": "C1 (bias)",
-    "tank_l": "L1 L2 L3 L4",
     "tank_c": "Cf1 Cf2 Cf3 Cf4",
     "match_l": "L5",
     "match_c": "C1 (match)",
+}
+
+# Tank and match forms, as the table names them
+TANK_INSTANCES = {"inductor2": "L1 L2 L3 L4", "inductor3": "L1 L2"}
+TANK_FORMS = {
+    "inductor2": "one spiral from VDD to each output",
+    "inductor3": "one centre-tapped spiral per VCO, centre tap on VDD",
+}
+MATCH_FORMS = {
+    "series": "series C1 from RFIN and series L5 into node A",
+    "lsection": "shunt L5 at RFIN and series C1 into node A",
 }
 
 
@@ -43,17 +53,27 @@ def table(root: Path = netlist.ROOT) -> str:
             other = ""
             if "d_um" in val:
                 other = f"d={val['d_um']}u s={val['s_um']}u nr_r={val['nr_r']}"
-            rows.append(f"{group:<10} {INSTANCES[group]:<16} {val['model']:<13} {w:>7} {length:>6} {ng:>3} {wf:>6}  {other}")
+            names = TANK_INSTANCES[val["model"]] if group == "tank_l" else INSTANCES[group]
+            rows.append(f"{group:<10} {names:<16} {val['model']:<13} {w:>7} {length:>6} {ng:>3} {wf:>6}  {other}")
     nd, pd = netlist.dummies(core)
     rows.append(f"dummies: {len(nd)} NMOS of {nd[0]['w_um'] if nd else '-'} um, "
                 f"{len(pd)} PMOS of {pd[0]['w_um'] if pd else '-'} um (one finger, both row ends)")
     rows.append(f"IBIAS: {ilfd['ibias_ua']:g} uA into M10")
+    tank = ilfd["tank_l"]["model"]
+    rows.append(f"tank: {tank}, {TANK_FORMS[tank]}")
+    rows.append(f"match: {ilfd['match_form']}, {MATCH_FORMS[ilfd['match_form']]}")
     return "\n".join(rows)
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(prog="dapsize", description="Render the cell netlists, print the sizing table and the spiral model")
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["predict"]:
+        from . import predict
+        return predict.main(argv[1:])
+    ap = argparse.ArgumentParser(prog="dapsize", description="Render the cell netlists, print the sizing table, "
+                                 "the spiral model and the predicted figures")
     sub = ap.add_subparsers(dest="cmd", required=True)
+    sub.add_parser("predict", help="predicted figures of a sizing at each corner (dapsize predict --help)")
     nl = sub.add_parser("netlist", help="render cells/*/NAME.spice from their sizing files")
     nl.add_argument("--out", help="write into this folder instead of cells/NAME/")
     sub.add_parser("table", help="print the sizing table")

@@ -5,7 +5,10 @@
 from __future__ import annotations
 
 import json
+import re
 from pathlib import Path
+
+from .spiral import Spiral, SpiralError
 
 
 # Every error names the file and the wrong key, so that a garbled sizing
@@ -33,6 +36,7 @@ SCHEMA = {
         "tank_c": {"model": str, "w_um": float, "l_um": float},
         "match_l": {"model": str, "w_um": float, "s_um": float, "d_um": float, "nr_r": int},
         "match_c": {"model": str, "w_um": float, "l_um": float},
+        "match_form": str,
         "ibias_ua": float,
     },
     "tank_spiral": {
@@ -47,6 +51,17 @@ MODELS = {
     "bias_c": "cap_cmim", "tank_l": "inductor2", "match_l": "inductor2",
     "tank_c": "cap_cmim", "match_c": "cap_cmim",
 }
+
+# Groups whose device is a choice, per cell
+MODEL_CHOICES = {
+    "ilfd_core": {"tank_l": ("inductor2", "inductor3")},
+}
+
+# Keys that name a circuit form
+FORMS = {"match_form": ("series", "lsection")}
+
+# Geometry keys of a spiral group
+SPIRAL_KEYS = {"w": "w_um", "s": "s_um", "d": "d_um", "nr_r": "nr_r"}
 
 
 def _check_value(path: Path, key: str, value, kind):
@@ -70,12 +85,38 @@ def _check_value(path: Path, key: str, value, kind):
     return value
 
 
+def _check_model(path: Path, cell: str, group: str, model: str) -> None:
+    choices = MODEL_CHOICES.get(cell, {}).get(group)
+    if choices is None:
+        if model != MODELS[group]:
+            raise SizingError(
+                f"{path}: key '{group}.model' must be '{MODELS[group]}' (the device drawn), found {model!r}")
+    elif model not in choices:
+        names = ", ".join(f"'{name}'" for name in choices)
+        raise SizingError(f"{path}: key '{group}.model' must be one of {names}, found {model!r}")
+
+
+# Use spiral.py's own PCell check, so that the sizing file and the spiral
+# model refuse the same geometries. Its message names the value at fault
+# before " is ", and the group is named when it names more than one.
+def _check_spiral(path: Path, group: str, entry: dict) -> None:
+    try:
+        Spiral(entry["model"], entry["w_um"], entry["s_um"], entry["d_um"], entry["nr_r"])
+    except SpiralError as err:
+        head = re.match(r"\w+: (.*?) is ", str(err))
+        names = re.findall(r"(\w+)=", head.group(1)) if head else []
+        key = SPIRAL_KEYS.get(names[0]) if len(names) == 1 else None
+        full = f"{group}.{key}" if key else group
+        raise SizingError(f"{path}: key '{full}' is refused by the PCell limits ({err})") from None
+
+
 def load(path) -> dict:
     """Read a sizing file, check every key the cell needs, and return it.
 
     Raises SizingError naming the file and the key for a missing file, bad
     JSON, an unknown cell, a missing key, a non-numeric or non-positive size,
-    or a device group that names another kit device than the one drawn.
+    a device group that names another kit device than the ones drawn, an
+    unknown form, or an inductor3 that the PCell cannot draw.
     """
     path = Path(path)
     if not path.is_file():
@@ -95,6 +136,9 @@ def load(path) -> dict:
             raise SizingError(f"{path}: key '{group}' is missing")
         if not isinstance(spec, dict):
             out[group] = _check_value(path, group, data[group], spec)
+            if group in FORMS and out[group] not in FORMS[group]:
+                names = ", ".join(f"'{name}'" for name in FORMS[group])
+                raise SizingError(f"{path}: key '{group}' must be one of {names}, found {out[group]!r}")
             continue
         entry = data[group]
         if not isinstance(entry, dict):
@@ -106,7 +150,8 @@ def load(path) -> dict:
                 raise SizingError(f"{path}: key '{full}' is missing")
             out[group][key] = _check_value(path, full, entry[key], kind)
         model = out[group].get("model")
-        if model is not None and model != MODELS[group]:
-            raise SizingError(
-                f"{path}: key '{group}.model' must be '{MODELS[group]}' (the device drawn), found {model!r}")
+        if model is not None:
+            _check_model(path, cell, group, model)
+        if model == "inductor3":
+            _check_spiral(path, group, out[group])
     return out

@@ -7,8 +7,10 @@ import re
 
 import pytest
 
-from dapsize import cli, netlist, sizing
+from dapsize import cli, gmid, netlist, sizing
 from dapsize.sizing import SizingError
+
+INDUCTOR3 = {"model": "inductor3", "w_um": 8.0, "s_um": 2.1, "d_um": 85.0, "nr_r": 2}
 
 
 def instances(text):
@@ -34,6 +36,24 @@ def um(value):
     assert value.endswith("u"), value
     return float(value[:-1])
 
+
+def edit_ilfd(project, edit):
+    """Apply edit to the scratch ilfd_core sizing file; return its path."""
+    f = project / "cells/ilfd_core/sizing.json"
+    data = json.loads(f.read_text())
+    edit(data)
+    f.write_text(json.dumps(data))
+    return f
+
+
+def ilfd_body(text):
+    """The ilfd_core subcircuit alone, because qvco_core reuses the name XC1."""
+    return text[:text.index(".ends ilfd_core")]
+
+
+# ----------------------------------------------------------------------
+# Rendered cells
+# ----------------------------------------------------------------------
 
 def test_ports_in_plan_order(project):
     paths = netlist.write_all(root=project)
@@ -111,6 +131,93 @@ def test_ilfd_core_holds_only_kit_devices(project):
     # no ideal element: no bare R, C, L, V, I, E, G lines
     assert not re.search(r"^[RCLVIEGFHB]\w*\s", il, re.M)
 
+
+# ----------------------------------------------------------------------
+# Tank and match forms
+# ----------------------------------------------------------------------
+
+def test_inductor3_tank_is_one_centre_tapped_spiral_per_vco(project):
+    f = edit_ilfd(project, lambda d: d["tank_l"].update(INDUCTOR3))
+    for text in (ilfd_body(netlist.render_ilfd_core(f, root=project)),
+                 netlist.render_bench("budget_schematic", project)):
+        inst = instances(text)
+        # la, lc, lb, substrate
+        spirals = {k: v[0] for k, v in inst.items() if v[1] == "inductor3"}
+        assert spirals == {"XL1": ["IP", "VDD", "IM", "VSS"], "XL2": ["QP", "VDD", "QM", "VSS"]}
+        assert um(inst["XL1"][2]["w"]) == 8.0 and um(inst["XL1"][2]["d"]) == 85.0 and inst["XL1"][2]["nr_r"] == "2"
+        caps = {k: v[0] for k, v in inst.items() if k.startswith("XCF")}
+        assert caps == {"XCF1": ["IP", "VSS"], "XCF2": ["IM", "VSS"], "XCF3": ["QP", "VSS"], "XCF4": ["QM", "VSS"]}
+    assert re.search(r"^tank_l +L1 L2 +inductor3 ", cli.table(project), re.M)
+
+
+@pytest.mark.parametrize("form,c1,l5", [
+    ("series", ["RFIN", "NM"], ["NM", "A", "VSS"]),
+    ("lsection", ["RFIN", "A"], ["RFIN", "VSS", "VSS"]),
+])
+def test_match_form_places_c1_and_l5(project, form, c1, l5):
+    f = edit_ilfd(project, lambda d: d.update(match_form=form))
+    inst = instances(ilfd_body(netlist.render_ilfd_core(f, root=project)))
+    assert inst["XC1"][0] == c1 and inst["XC1"][1] == "cap_cmim"
+    # p, m, substrate
+    assert inst["XL5"][0] == l5 and inst["XL5"][1] == "inductor2"
+    assert f"match: {form}," in cli.table(project)
+
+
+# Drive 10 uA rather than the sizing's 100 uA, because at the full tail
+# current the spiral halves and the tap lead drop 1.05 mV.
+OP_DECK = """ilfd_core operating point with the inductor3 tank
+.lib cornerMOSlv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+.include {spiral_lib}
+.include ilfd_core.spice
+.param spiral_rsh=0.011 spiral_cscale=1.0
+.option temp=27 tnom=27
+XDUT VDD VSS RFIN VTUNE IBIAS IP IM QP QM ilfd_core
+VDD   VDD   0     1.2
+VSS   VSS   0     0
+VTUNE VTUNE 0     0.6
+VRFIN RFIN  0     0
+IBIAS VDD   IBIAS 10u
+.control
+set num_threads=1
+op
+print v(ip) v(im) v(qp) v(qm)
+.endc
+.end
+"""
+
+
+def test_inductor3_centre_taps_hold_the_outputs_at_vdd(project):
+    f = edit_ilfd(project, lambda d: d["tank_l"].update(INDUCTOR3))
+    work = project / "op"
+    work.mkdir()
+    (work / "ilfd_core.spice").write_text(netlist.render_ilfd_core(f, root=project))
+    deck = work / "op.sp"
+    deck.write_text(OP_DECK.format(spiral_lib=netlist.ROOT / "models" / "spiral.lib"))
+    log = gmid.run_ngspice(deck, gmid.kit_dir())
+    volts = {name: float(v) for name, v in re.findall(r"^v\((\w+)\) = (\S+)$", log, re.M)}
+    assert sorted(volts) == ["im", "ip", "qm", "qp"], f"no output voltages in {deck.with_suffix('.log')}"
+    for name, v in volts.items():
+        assert v == pytest.approx(1.2, abs=1e-3), name
+
+
+@pytest.mark.parametrize("edit,key,words", [
+    (lambda d: d["tank_l"].update(INDUCTOR3, nr_r=3), "tank_l.nr_r", "is odd"),
+    (lambda d: d["tank_l"].update(model="inductor4"), "tank_l.model", "must be one of 'inductor2', 'inductor3'"),
+    (lambda d: d.pop("match_form"), "match_form", "is missing"),
+    (lambda d: d.update(match_form="pi"), "match_form", "must be one of 'series', 'lsection'"),
+], ids=["odd_turns", "unknown_tank", "no_match_form", "unknown_match_form"])
+def test_bad_tank_or_match_form_names_file_and_key(project, edit, key, words):
+    f = edit_ilfd(project, edit)
+    with pytest.raises(SizingError) as err:
+        netlist.write_all(root=project)
+    assert str(f) in str(err.value) and f"key '{key}'" in str(err.value) and words in str(err.value)
+
+
+# ----------------------------------------------------------------------
+# Sizing file errors
+# ----------------------------------------------------------------------
 
 @pytest.mark.parametrize("cell,key,path", [
     ("qvco_core", "core.w_um", ("core", "w_um")),
