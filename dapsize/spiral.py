@@ -19,6 +19,7 @@ specification.
 from __future__ import annotations
 
 import cmath
+import functools
 import math
 import re
 import tomllib
@@ -68,8 +69,22 @@ def _number(text: str, where: str) -> float:
         raise SpiralError(f"{where}: '{text}' is not a number") from None
 
 
+_PROCESS: dict = {}
+
+
 def process(lib: Path = LIB) -> dict[str, float]:
-    """The spiral_* parameters that models/spiral.lib sets at top level."""
+    """The spiral_* parameters that models/spiral.lib sets at top level, read once per file version."""
+    try:
+        st = Path(lib).stat()
+    except OSError as err:
+        raise SpiralError(f"{lib}: cannot read the spiral model ({err.strerror})") from None
+    key = (str(lib), st.st_mtime_ns, st.st_size)
+    if key not in _PROCESS:
+        _PROCESS[key] = _read_process(lib)
+    return dict(_PROCESS[key])
+
+
+def _read_process(lib: Path) -> dict[str, float]:
     try:
         lines = Path(lib).read_text().splitlines()
     except OSError as err:
@@ -354,26 +369,21 @@ class Spiral:
 
         proc = process()
         w = 2 * math.pi * f_hz
-        l_total = self.l_h(proc)
-        r_total = self.r_ohm(rsh, f_skin_hz, proc)
+        c = _constants(self, rsh, f_skin_hz, tuple(sorted(proc.items())))
         if self.kind == "inductor2":
             branches = [("p", "m")]
-            zb = np.array([[r_total + 1j * w * l_total]])
-            half = self.c_oxide_f(proc) / 2
-            shunts = {node: 1 / self._branch(half, cscale, f_hz, proc) for node in ("p", "m")}
+            zb = np.array([[c["r_total"] + 1j * w * c["l_total"]]])
+            shunts = {node: 1 / self._branch(c["half"], cscale, f_hz, proc) for node in ("p", "m")}
             return branches, zb, shunts
-        k = self.k_tap(proc)
-        l_half = l_total / (2 * (1 + k))
+        k, l_half = c["k"], c["l_half"]
         branches = [("la", "ct"), ("lb", "ct"), ("ct", "lc")]
         zb = np.zeros((3, 3), complex)
-        zb[0, 0] = zb[1, 1] = r_total / 2 + 1j * w * l_half
+        zb[0, 0] = zb[1, 1] = c["r_total"] / 2 + 1j * w * l_half
         zb[0, 1] = zb[1, 0] = -1j * w * k * l_half
-        zb[2, 2] = self.r_tap_ohm(rsh, f_skin_hz, proc) + 1j * w * self.l_tap_h()
-        half = self.c_oxide_f(proc) / 2
-        tap = self.c_tap_f(proc)
-        shunts = {"la": 1 / self._branch(half, cscale, f_hz, proc),
-                  "lb": 1 / self._branch(half, cscale, f_hz, proc),
-                  "lc": 1 / self._branch(tap, cscale, f_hz, proc)}
+        zb[2, 2] = c["r_tap"] + 1j * w * c["l_tap"]
+        shunts = {"la": 1 / self._branch(c["half"], cscale, f_hz, proc),
+                  "lb": 1 / self._branch(c["half"], cscale, f_hz, proc),
+                  "lc": 1 / self._branch(c["tap"], cscale, f_hz, proc)}
         return branches, zb, shunts
 
     def voltages(self, f_hz: float, rsh: float, cscale: float, currents: dict, ground: tuple = (),
@@ -400,6 +410,22 @@ class Spiral:
             rhs[index[node]] += amps
         v = np.linalg.solve(y, rhs)
         return {n: complex(v[index[n]]) for n in unknown} | {n: 0j for n in ground}
+
+    def tank_admittance(self, f_hz: float, rsh: float, cscale: float) -> complex:
+        """Admittance at one output node in the differential mode, closed form.
+
+        inductor2 (one per output, the other terminal on VDD): 1 / z_single.
+        inductor3 (one per VCO, centre tap on VDD): 2 / z_diff, since the
+        tap carries no differential current and each half is R/2 + j w L/2
+        with its oxide branch.
+        """
+        proc = process()
+        c = _constants(self, rsh, None, tuple(sorted(proc.items())))
+        w = 2 * math.pi * f_hz
+        shunt = 1 / self._branch(c["half"], cscale, f_hz, proc)
+        if self.kind == "inductor2":
+            return shunt + 1 / (c["r_total"] + 1j * w * c["l_total"])
+        return shunt + 1 / (c["r_total"] / 2 + 1j * w * c["l_total"] / 2)
 
     def ports(self) -> tuple[str, str]:
         return ("p", "m") if self.kind == "inductor2" else ("la", "lb")
@@ -472,6 +498,19 @@ class Spiral:
 # ----------------------------------------------------------------------
 # SPICE twin, one AC point
 # ----------------------------------------------------------------------
+
+@functools.lru_cache(maxsize=512)
+def _constants(spiral: Spiral, rsh: float, f_skin_hz: float | None, proc_items: tuple) -> dict:
+    """The frequency-independent elements of one spiral's network, computed once."""
+    proc = dict(proc_items)
+    l_total = spiral.l_h(proc)
+    out = {"l_total": l_total, "r_total": spiral.r_ohm(rsh, f_skin_hz, proc), "half": spiral.c_oxide_f(proc) / 2}
+    if spiral.kind == "inductor3":
+        k = spiral.k_tap(proc)
+        out.update(k=k, l_half=l_total / (2 * (1 + k)), r_tap=spiral.r_tap_ohm(rsh, f_skin_hz, proc),
+                   l_tap=spiral.l_tap_h(), tap=spiral.c_tap_f(proc))
+    return out
+
 
 def spice_z(spiral: Spiral, f_hz: float, params: dict, mode: str, work: Path, lib: Path = LIB) -> complex:
     """Impedance from an ngspice AC run of the SPICE twin at one frequency.
