@@ -22,9 +22,9 @@ SIZING    := $(foreach c,$(CELLS),cells/$(c)/sizing.json)
 TEMPLATES := $(wildcard dapsize/templates/*.j2)
 GDS       := build/gds/qvco_core.gds build/gds/tank_spiral.gds
 
-.PHONY: all venv netlist gds extract gmid table plots test signoff budget clean
+.PHONY: all venv netlist gds extract gmid varactor predict table plots test signoff budget clean
 
-all: netlist gds gmid table
+all: netlist gds gmid varactor table predict
 
 # Python environment
 $(VENV)/.installed: pyproject.toml
@@ -58,6 +58,17 @@ build/gmid/.swept: $(VENV)/.installed dapsize/gmid.py dapsize/templates/gmid_swe
 
 gmid: build/gmid/.swept
 
+# C and Q tables of the tank varactor, sg13_lv_pmos; the module imports gmid's kit and ngspice helpers
+build/varactor/.swept: $(VENV)/.installed dapsize/varactor.py dapsize/gmid.py dapsize/templates/varactor_sweep.sp.j2 $(GMID_KIT)
+	$(PY) -m dapsize.varactor sweep --out build/varactor
+	touch $@
+
+varactor: build/varactor/.swept
+
+# predicted figures of the committed sizing at each corner
+predict: build/gmid/.swept build/varactor/.swept
+	$(PY) -m dapsize predict
+
 # committed plots, each naming its generator
 plots: build/gmid/.swept
 	$(PY) -m dapsize.gmid plot
@@ -70,7 +81,7 @@ build/netlist/.rendered: $(VENV)/.installed $(SIZING) $(TEMPLATES) dapsize/netli
 
 # Never re-size and never rewrite a committed file in the tests, because
 # signoff holds the committed netlists equal to the ones in build/netlist/.
-test: build/netlist/.rendered gds extract
+test: build/netlist/.rendered gds extract gmid varactor
 	$(PY) -m pytest -q
 	signoff run signoff/ilfd.toml
 

@@ -1,0 +1,672 @@
+# ----------------------------------------------------------------------
+# predict.py  Predicted figures of one sizing at each corner
+# ----------------------------------------------------------------------
+"""What simulation should show for one sizing of ilfd_core, per corner.
+
+Bias. M10 carries IBIAS as a diode, M9 mirrors its VGS at VDS = V_A. The
+eight devices of qvco_core have gate and drain at VDD and source on node
+A, so VGS = VDS = VDD - V_A and VSB = V_A; V_A is where their current
+meets M9's. All device figures come from the gm/ID tables (dapsize.gmid)
+and the varactor's from its own tables (dapsize.varactor), both swept in
+ngspice with the kit's models.
+
+Output node. In the differential mode, with node A at AC ground, one
+output node holds the tank spiral (dapsize.spiral, either form, see
+dapsize.startup.spiral_admittance), the fixed cap_cmim and its 55 mohm,
+the varactor, the next-stage load, and the devices:
+
+    core pair     gds1 + j w (cdd + cdg + cgg + cgd) of one core device
+                  (M1's drain and M2's gate, each carrying the Miller
+                  share of the pair's drain-gate capacitance)
+    coupling      gds5 + j w (cdd + cgg) of one coupling device (M5's
+                  drain, M8's gate), and +-w (cgd - cdg) from their
+                  drain-gate capacitance driven 90 deg apart (+ in the
+                  lagging mode)
+
+The varactor's G is scaled from its table frequency as f^2 (series loss).
+
+Figures. Start-up of both modes (dapsize.startup); the free-running f0
+where the node's phase equals that of the pair currents' sum, atan(m) at
+no coupling phase; the differential swing from the square-law pair's
+describing function (dapsize.lockrange.amplitude); the lock edges from the
+converted injection (dapsize.lockrange); the quadrature errors from the
+coupled-tank steady state on the node's equivalent parallel RLC
+(dapsize.quadrature); power as VDD times the tail and bias currents.
+"""
+
+from __future__ import annotations
+
+import argparse
+import cmath
+import json
+import math
+import os
+import re
+import sys
+import time
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import gmid, lockrange, quadrature, sizing, spiral, startup, varactor
+from .netlist import _rel
+
+ROOT = Path(__file__).resolve().parent.parent
+SIZING = ROOT / "cells" / "ilfd_core" / "sizing.json"
+LIMITS = ROOT / "signoff" / "ilfd.limits.toml"
+
+NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
+VTUNES_V = (0.0, 0.6, 1.2)
+KVCO_AT_V = 0.6
+KVCO_STEP_V = 0.025
+
+# Next-stage load per output, as the benches load each output
+LOAD_F = 20e-15
+
+# Bisection steps of the bias
+BIAS_STEPS = 32
+
+MODELS = "libs.tech/ngspice/models"
+
+
+class PredictError(ValueError):
+    """A sizing, a kit file or a table the prediction cannot use."""
+
+
+# ----------------------------------------------------------------------
+# Kit and specification
+# ----------------------------------------------------------------------
+
+def _models() -> Path:
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise PredictError("PDK_ROOT is not set: point it at the folder that holds ihp-sg13g2")
+    path = Path(root) / "ihp-sg13g2" / MODELS
+    if not path.is_dir():
+        raise PredictError(f"no kit models at {path} (PDK_ROOT={root})")
+    return path
+
+
+def _read(path: Path) -> str:
+    try:
+        return path.read_text()
+    except OSError as err:
+        raise PredictError(f"{path}: cannot read ({err.strerror})") from None
+
+
+def _product(text: str, where: str) -> float:
+    """A number or a product of numbers, as the kit writes its corner scales."""
+    try:
+        value = 1.0
+        for part in text.split("*"):
+            value *= float(part)
+        return value
+    except ValueError:
+        raise PredictError(f"{where}: '{text}' is not a number or a product of numbers") from None
+
+
+def cmim(cap_corner: str) -> dict[str, float]:
+    """cap_cmim's area and edge capacitance (F/m2, F/m) and series R at one kit corner."""
+    models = _models()
+    corner_lib = models / "cornerCAP.lib"
+    text = _read(corner_lib)
+    section = re.search(rf"^\.LIB\s+cap_{cap_corner}\s*$(.*?)^\.ENDL", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not section:
+        raise PredictError(f"{corner_lib}: no section cap_{cap_corner}")
+    area = re.search(r"^\.param\s+cap_carea\s*=\s*(\S+)\s*$", section.group(1), re.MULTILINE)
+    if not area:
+        raise PredictError(f"{corner_lib}: section cap_{cap_corner} sets no cap_carea")
+    mod_lib = models / "capacitors_mod.lib"
+    mod = _read(mod_lib)
+    edge = re.search(r"^\.model\s+cmim_core\s+C\s*\(.*\bCJSW=(\S+?)\)?\s*$", mod, re.MULTILINE)
+    esr = re.search(r"^\.subckt\s+cap_cmim\b.*?^R1\s+PLUS\s+1\s+r=(\S+)\s*$", mod, re.MULTILINE | re.DOTALL)
+    if not edge or not esr:
+        raise PredictError(f"{mod_lib}: no cmim_core CJSW or cap_cmim series resistor")
+    return {"carea_f_m2": _product(area.group(1), f"{corner_lib} cap_{cap_corner}") / 1e-12,
+            "cjsw_f_m": _product(edge.group(1), f"{mod_lib} CJSW"),
+            "esr_ohm": _product(esr.group(1).replace("m", "e-3"), f"{mod_lib} cap_cmim R1")}
+
+
+def mismatch() -> dict[str, float]:
+    """The kit's mismatch parameters: MOS VT (V um) and mobility (um), MIM area (relative um)."""
+    models = _models()
+    mos_lib = models / "sg13g2_moslv_mismatch.lib"
+    text = _read(mos_lib)
+    out = {}
+    for name in ("sg13g2_lv_nmos_delvto_mm", "sg13g2_lv_nmos_factuo_mm",
+                 "sg13g2_lv_pmos_delvto_mm", "sg13g2_lv_pmos_factuo_mm"):
+        found = re.search(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        if not found:
+            raise PredictError(f"{mos_lib}: no .param {name}")
+        out[name] = _product(found.group(1), f"{mos_lib} {name}")
+    cap_lib = models / "capacitors_mod_mismatch.lib"
+    found = re.search(r"cap_carea_mm='agauss\(1,\s*([0-9.eE+-]+)", _read(cap_lib))
+    if not found:
+        raise PredictError(f"{cap_lib}: no cap_carea_mm agauss")
+    out["cap_carea_mm"] = _product(found.group(1), f"{cap_lib} cap_carea_mm")
+    return out
+
+
+def corners(limits: Path = LIMITS) -> dict[str, dict]:
+    """Each corner of the specification: MOS corner, MIM corner, VDD and the spiral's parameters."""
+    try:
+        data = tomllib.loads(Path(limits).read_text())
+    except OSError as err:
+        raise PredictError(f"{limits}: cannot read the specification ({err.strerror})") from None
+    except tomllib.TOMLDecodeError as err:
+        raise PredictError(f"{limits}: not valid TOML ({err})") from None
+    params = spiral.corners(limits)
+    out = {}
+    for corner in data.get("corner", []):
+        name = corner.get("name")
+        if corner.get("process") not in gmid.CORNERS or "vdd" not in corner:
+            raise PredictError(f"{limits}: corner '{name}' has no known process or no vdd")
+        out[name] = {"process": corner["process"], "cap": corner.get("cap", "typ"),
+                     "vdd_v": float(corner["vdd"])} | params[name]
+    if not out:
+        raise PredictError(f"{limits}: no [[corner]] table")
+    return out
+
+
+# ----------------------------------------------------------------------
+# Design
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Design:
+    source: str
+    core: dict
+    coupling: dict
+    tail: dict
+    mirror: dict
+    varactor: dict
+    tank: spiral.Spiral
+    tank_c: dict
+    match_l: spiral.Spiral
+    match_c: dict
+    match_form: str
+    ibias_a: float
+
+
+def _spiral(group: dict, where: str) -> spiral.Spiral:
+    try:
+        return spiral.Spiral(group["model"], group["w_um"], group["s_um"], group["d_um"], group["nr_r"])
+    except spiral.SpiralError as err:
+        raise PredictError(f"{where}: {err}") from None
+
+
+def design(path: Path = SIZING) -> Design:
+    """The sizing of ilfd_core and of the qvco_core it names."""
+    path = Path(path)
+    try:
+        top = sizing.load(path)
+        core_path = Path(top["qvco_core"])
+        core = sizing.load(core_path if core_path.is_absolute() else ROOT / core_path)
+    except sizing.SizingError as err:
+        raise PredictError(str(err)) from None
+    if abs(core["core"]["l_um"] - core["coupling"]["l_um"]) > 1e-9:
+        raise PredictError(f"{core_path}: core and coupling devices must share L, since their "
+                           "currents are split by width at one bias")
+    return Design(_rel(path), core["core"], core["coupling"], core["tail"], core["mirror"], core["varactor"],
+                  _spiral(top["tank_l"], f"{path} tank_l"), top["tank_c"],
+                  _spiral(top["match_l"], f"{path} match_l"), top["match_c"], top["match_form"],
+                  top["ibias_ua"] * 1e-6)
+
+
+# ----------------------------------------------------------------------
+# Bias
+# ----------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Device:
+    """Small-signal figures of one instance, absolute (S, F, A)."""
+    id_a: float
+    gm_s: float
+    gds_s: float
+    cgg_f: float
+    cgd_f: float
+    cdg_f: float
+    cdd_f: float
+    css_f: float
+    gss_s: float
+
+
+def device(group: dict, corner: str, vgs: float, vds: float, vsb: float, tables: Path | None) -> Device:
+    args = (NMOS, corner, group["l_um"])
+    q = {name: gmid.lookup(*args, name, vgs, vds, tables, vsb) for name in
+         ("id_w_ua_um", "gm_id_per_v", "gds_id_per_v", "cgg_ff_um", "cgd_ff_um", "cdg_ff_um",
+          "cdd_ff_um", "css_ff_um", "gss_id_per_v")}
+    w = group["w_um"]
+    ident = q["id_w_ua_um"] * w * 1e-6
+    return Device(ident, q["gm_id_per_v"] * ident, q["gds_id_per_v"] * ident,
+                  q["cgg_ff_um"] * w * 1e-15, q["cgd_ff_um"] * w * 1e-15, q["cdg_ff_um"] * w * 1e-15,
+                  q["cdd_ff_um"] * w * 1e-15, q["css_ff_um"] * w * 1e-15, q["gss_id_per_v"] * ident)
+
+
+@dataclass(frozen=True)
+class Bias:
+    v_a: float
+    vgs_mirror: float
+    i_tail_a: float
+    core: Device
+    coupling: Device
+    tail: Device
+
+
+def _bisect(fn, low: float, high: float, what: str) -> float:
+    """Root of a function falling through zero in (low, high), by the Illinois form of regula falsi."""
+    f_low, f_high = fn(low), fn(high)
+    if not (f_low > 0 > f_high):
+        raise PredictError(f"{what}: no solution between {low:g} and {high:g} V")
+    side = 0
+    for _ in range(BIAS_STEPS):
+        mid = (low * f_high - high * f_low) / (f_high - f_low)
+        f_mid = fn(mid)
+        if abs(f_mid) < 1e-15 or high - low < 1e-9:
+            return mid
+        if f_mid > 0:
+            low, f_low = mid, f_mid
+            if side == 1:
+                f_high /= 2
+            side = 1
+        else:
+            high, f_high = mid, f_mid
+            if side == -1:
+                f_low /= 2
+            side = -1
+    return mid
+
+
+def bias(d: Design, corner: str, vdd: float, tables: Path | None = None) -> Bias:
+    """Operating point of qvco_core with its outputs at VDD."""
+    def idw(group, vgs, vds, vsb=0.0):
+        return gmid.lookup(NMOS, corner, group["l_um"], "id_w_ua_um", vgs, vds, tables, vsb) * group["w_um"] * 1e-6
+
+    # M10 as a diode, then M9 at VDS = V_A
+    vgs_m = _bisect(lambda v: d.ibias_a - idw(d.mirror, v, v), 0.2, vdd, "mirror M10")
+
+    def excess(v_a):
+        vgs = vdd - v_a
+        pairs = 4 * (idw(d.core, vgs, vgs, v_a) + idw(d.coupling, vgs, vgs, v_a))
+        return pairs - idw(d.tail, vgs_m, v_a)
+
+    v_a = _bisect(excess, 0.05, min(1.0, vdd - 0.05), "node A")
+    vgs = vdd - v_a
+    return Bias(v_a, vgs_m, idw(d.tail, vgs_m, v_a),
+                device(d.core, corner, vgs, vgs, v_a, tables),
+                device(d.coupling, corner, vgs, vgs, v_a, tables),
+                device(d.tail, corner, vgs_m, v_a, 0.0, tables))
+
+
+# ----------------------------------------------------------------------
+# Output node and node A
+# ----------------------------------------------------------------------
+
+def _cmim_f(group: dict, kit: dict) -> float:
+    w, l = group["w_um"] * 1e-6, group["l_um"] * 1e-6
+    return kit["carea_f_m2"] * w * l + 2 * kit["cjsw_f_m"] * (w + l)
+
+
+def _series_rc(r: float, c: float, w: float) -> complex:
+    return 1 / (r + 1 / (1j * w * c))
+
+
+@dataclass
+class Node:
+    """One output node at one VTUNE, in the differential mode."""
+    d: Design
+    b: Bias
+    corner: dict
+    vtune: float
+    kit: dict
+    var_tables: Path | None = None
+    c_fix_f: float = field(init=False)
+    c_var_f: float = field(init=False)
+    g_var_s: float = field(init=False)
+
+    def __post_init__(self):
+        self.c_fix_f = _cmim_f(self.d.tank_c, self.kit)
+        v = varactor.lookup(self.corner["process"], self.d.varactor["l_um"], self.vtune,
+                            self.d.varactor["w_um"], self.var_tables)
+        self.c_var_f, self.g_var_s = v.c_f, v.g_s
+        core, cp = self.b.core, self.b.coupling
+        self.c_dev_f = core.cdd_f + core.cdg_f + core.cgg_f + core.cgd_f + cp.cdd_f + cp.cgg_f
+        self.g_dev_s = core.gds_s + cp.gds_s
+        self.c_quad_f = cp.cgd_f - cp.cdg_f
+
+    def y(self, f_hz: float, mode: str = startup.DESIGNED) -> complex:
+        w = 2 * math.pi * f_hz
+        y = startup.spiral_admittance(self.d.tank, f_hz, self.corner["spiral_rsh"], self.corner["spiral_cscale"])
+        y += _series_rc(self.kit["esr_ohm"], self.c_fix_f, w)
+        y += self.g_var_s * (f_hz / varactor.FREQ_HZ) ** 2 + 1j * w * self.c_var_f
+        y += 1j * w * (LOAD_F + self.c_dev_f)
+        y += self.g_dev_s + startup.sense(mode) * w * self.c_quad_f
+        return y
+
+    def phase(self, f_hz: float) -> float:
+        return cmath.phase(self.y(f_hz))
+
+    def f_hint(self) -> float:
+        l_node = self.d.tank.l_h() / (1 if self.d.tank.kind == "inductor2" else 2)
+        c = self.c_fix_f + self.c_var_f + LOAD_F + self.c_dev_f
+        return 1 / (2 * math.pi * math.sqrt(l_node * c))
+
+    def equivalent(self, f_hz: float) -> tuple[float, float, float]:
+        """G, C and L of the parallel RLC with this node's G, B and dB/dw at f."""
+        w = 2 * math.pi * f_hz
+        h = 1e-5 * w
+        y0 = self.y(f_hz)
+        slope = (self.y((w + h) / (2 * math.pi)).imag - self.y((w - h) / (2 * math.pi)).imag) / (2 * h)
+        c = (slope + y0.imag / w) / 2
+        inv_l = w * w * (slope - y0.imag / w) / 2
+        return y0.real, c, 1 / inv_l
+
+
+def node_a(b: Bias, f_hz: float) -> tuple[complex, float]:
+    """Node A's admittance with the outputs at AC ground, and its channel conductance."""
+    w = 2 * math.pi * f_hz
+    g_ch = 4 * (b.core.gss_s + b.coupling.gss_s)
+    c = 4 * (b.core.css_f + b.coupling.css_f) + b.tail.cdd_f
+    return g_ch + b.tail.gds_s + 1j * w * c, g_ch
+
+
+def l5_admittance(l5: spiral.Spiral, f_hz: float, corner: dict) -> np.ndarray:
+    """L5's 2 x 2 admittance matrix, p and m, substrate on VSS."""
+    a, b = l5.ports()
+    z = np.empty((2, 2), complex)
+    for col, node in enumerate((a, b)):
+        v = l5.voltages(f_hz, corner["spiral_rsh"], corner["spiral_cscale"], {node: 1.0})
+        z[0, col], z[1, col] = v[a], v[b]
+    return np.linalg.inv(z)
+
+
+# ----------------------------------------------------------------------
+# Prediction
+# ----------------------------------------------------------------------
+
+@dataclass
+class Options:
+    theta_deg: float = 0.0
+    k_iq: float = 0.0
+    c_neutral_f: float = 0.0
+    gmid_tables: Path | None = None
+    var_tables: Path | None = None
+
+
+def _pair_fn(vov: float, i_dc: float):
+    """Fundamental of a square-law pair of overdrive vov and tail i_dc against its drive."""
+    return lambda a: lockrange.pair_c1(a / vov) * i_dc
+
+
+# Gate steps of the device law, V
+LAW_STEP_V = 0.002
+
+
+def law(group: dict, corner: str, b: Bias, vdd: float, tables: Path | None) -> lockrange.Law:
+    """The core device's current and gm against a gate step, at its bias VDS and VSB.
+
+    The gm/ID table's VGS column at that VDS and VSB, interpolated in the
+    logarithm of the current between its 25 mV nodes.
+    """
+    vgs0 = vdd - b.v_a
+    args = (NMOS, corner, group["l_um"])
+    grid, idw = gmid.column(*args, "id_w_ua_um", vgs0, tables, b.v_a)
+    _, gm_id = gmid.column(*args, "gm_id_per_v", vgs0, tables, b.v_a)
+    ref = gmid.lookup(*args, "id_w_ua_um", vgs0, vgs0, tables, b.v_a)
+    steps = lockrange.steps(grid[0] - vgs0, grid[-1] - vgs0, LAW_STEP_V)
+    current = np.exp(np.interp(steps + vgs0, grid, np.log(idw))) / ref
+    gm = np.interp(steps + vgs0, grid, gm_id) * current
+    return lockrange.Law(steps, current, gm)
+
+
+@dataclass(frozen=True)
+class Corner:
+    """What every VTUNE of one corner shares."""
+    name: str
+    spec: dict
+    kit: dict
+    bias: Bias
+    curve: lockrange.Curve
+
+
+# Passes of swing and frequency
+SWING_PASSES = 2
+
+
+def free_running(node: Node, cor: Corner) -> tuple[float, float]:
+    """Free-running f0 and differential swing of the designed mode."""
+    f = node.f_hint()
+    swing = 0.0
+    for _ in range(SWING_PASSES):
+        f = lockrange.edges(node.phase, cor.curve.angle(swing), 0.0, f).f0_hz
+        swing = cor.curve.swing(node.y(f).real, cor.bias.i_tail_a)
+    return f, swing
+
+
+def at_vtune(d: Design, cor: Corner, vtune: float, opt: Options, full: bool = True) -> dict:
+    """Figures of one corner at one VTUNE; f0 alone unless full."""
+    b = cor.bias
+    node = Node(d, b, cor.spec, vtune, cor.kit, opt.var_tables)
+    f0, swing = free_running(node, cor)
+    out = {"f0_ghz": f0 / 1e9}
+    if not full:
+        return out
+
+    gm1, gm5 = b.core.gm_s, b.coupling.gm_s
+    modes = startup.both(node.y, gm1, gm5, node.f_hint(), opt.theta_deg)
+    out.update({
+        "margin": modes["lagging"].margin,
+        "margin_other": modes["leading"].margin,
+        "f_start_ghz": modes["lagging"].f_hz / 1e9,
+        "f_start_other_ghz": modes["leading"].f_hz / 1e9,
+        "swing_v": swing,
+    })
+    if swing <= 0:
+        out.update({"f_low_ghz": None, "f_high_ghz": None, "range_mhz": None})
+        return out
+
+    # injection at 4 f0
+    f4 = 4 * f0
+    y_a, g_ch = node_a(b, f4)
+    y_c1 = _series_rc(cor.kit["esr_ohm"], _cmim_f(d.match_c, cor.kit), 2 * math.pi * f4)
+    inj = lockrange.inject(d.match_form, l5_admittance(d.match_l, f4, cor.spec), y_c1, y_a, g_ch)
+    i4 = lockrange.capped(lockrange.channel_current(cor.curve, swing, abs(inj.v_a_v)) * b.i_tail_a, b.i_tail_a)
+    steer = cor.curve.at(swing)
+    phi_low, phi_high = lockrange.injected_angles(cor.curve, swing, i4 / b.i_tail_a)
+    locked = lockrange.edges(node.phase, cor.curve.angle(swing), phi_high, f0, phi_low=phi_low)
+
+    # quadrature errors on the equivalent RLC
+    g, c, l_eq = node.equivalent(f0)
+    vov = 2 * b.core.id_a / gm1
+    i_c0, i_k0 = 2 * b.core.id_a, 2 * b.coupling.id_a
+    tank = quadrature.Tank(g, c, l_eq, _pair_fn(vov, i_c0), _pair_fn(vov, i_k0))
+    state = quadrature.steady(tank, tank, opt.k_iq, opt.c_neutral_f, opt.theta_deg)
+    out.update({
+        "z_a_ohm": [(1 / y_a).real, (1 / y_a).imag],
+        "i_in_ma": abs(inj.i_in_a) * 1e3,
+        "i_channels_ma": inj.i_channels_a * 1e3,
+        "i4_ma": i4 * 1e3,
+        "v_a_mv": abs(inj.v_a_v) * 1e3,
+        "conversion": steer.quadrature,
+        "lock_angles_deg": [math.degrees(phi_low), math.degrees(phi_high)],
+        "f_low_ghz": locked.in_low_hz / 1e9,
+        "f_high_ghz": locked.in_high_hz / 1e9,
+        "range_mhz": locked.range_hz / 1e6,
+        "q_node": 2 * math.pi * f0 * c / g,
+        "m": gm5 / gm1,
+        "phase_k_deg": state.phase_error_deg,
+        "sensitivities": quadrature.sensitivities(tank, opt.theta_deg),
+        "c_node_f": c,
+        "dc_dv_f": _varactor_slope(d, cor.spec, vtune, opt.var_tables),
+    })
+    return out
+
+
+def _varactor_slope(d: Design, corner: dict, vtune: float, tables: Path | None) -> float:
+    """|dC/dVTUNE| of one varactor, by the table's neighbouring points."""
+    step = 0.025
+    low, high = max(0.0, vtune - step), min(1.2, vtune + step)
+    c = [varactor.lookup(corner["process"], d.varactor["l_um"], v, d.varactor["w_um"], tables).c_f
+         for v in (low, high)]
+    return abs(c[1] - c[0]) / (high - low)
+
+
+def predict_corner(d: Design, name: str, opt: Options, limits: Path = LIMITS) -> dict:
+    """Every predicted figure of one corner."""
+    table = corners(limits)
+    if name not in table:
+        raise PredictError(f"{limits}: no corner '{name}'")
+    corner = table[name]
+    kit = cmim(corner["cap"])
+    b = bias(d, corner["process"], corner["vdd_v"], opt.gmid_tables)
+    device_law = law(d.core, corner["process"], b, corner["vdd_v"], opt.gmid_tables)
+    m_width = d.coupling["w_um"] / d.core["w_um"]
+    cor = Corner(name, corner, kit, b, lockrange.curve(m_width, device_law, math.radians(opt.theta_deg)))
+    points = {vt: at_vtune(d, cor, vt, opt) for vt in VTUNES_V}
+    f_minus = at_vtune(d, cor, KVCO_AT_V - KVCO_STEP_V, opt, full=False)["f0_ghz"]
+    f_plus = at_vtune(d, cor, KVCO_AT_V + KVCO_STEP_V, opt, full=False)["f0_ghz"]
+
+    # mismatch of one output node's C, and of each pair's current, I against Q
+    mm = mismatch()
+    sigma = {}
+    worst_phase, worst_amp, worst_k = 0.0, 0.0, 0.0
+    for vt, p in points.items():
+        if "sensitivities" not in p:
+            continue
+        cap = _cmim_f(d.tank_c, kit) * mm["cap_carea_mm"] / math.sqrt(d.tank_c["w_um"] * d.tank_c["l_um"])
+        var = p["dc_dv_f"] * mm["sg13g2_lv_pmos_delvto_mm"] / math.sqrt(d.varactor["w_um"] * d.varactor["l_um"])
+        sigma = {
+            "c": math.hypot(cap, var) / p["c_node_f"],
+            "core": _pair_sigma(b.core, d.core, mm),
+            "coupling": _pair_sigma(b.coupling, d.coupling, mm),
+        }
+        phase_sd, amp_sd = quadrature.spread(p.pop("sensitivities"), sigma)
+        p["phase_mc_sigma_deg"], p["imbalance_mc_sigma_db"] = phase_sd, amp_sd
+        p["phase_budget_deg"] = abs(p["phase_k_deg"]) + 3 * phase_sd
+        worst_phase = max(worst_phase, p["phase_budget_deg"])
+        worst_amp = max(worst_amp, 3 * amp_sd)
+        worst_k = max(worst_k, abs(p["phase_k_deg"]))
+        p.pop("dc_dv_f")
+
+    f_low = points[0.0].get("f_low_ghz")
+    f_high = points[1.2].get("f_high_ghz")
+    ranges = [p["range_mhz"] for p in points.values() if p.get("range_mhz") is not None]
+    return {
+        "corner": name,
+        "v_a_v": b.v_a,
+        "i_tail_ma": b.i_tail_a * 1e3,
+        "power_mw": corner["vdd_v"] * (b.i_tail_a + d.ibias_a) * 1e3,
+        "gm_core_ms": b.core.gm_s * 1e3,
+        "gm_coupling_ms": b.coupling.gm_s * 1e3,
+        "gm_id_core": b.core.gm_s / b.core.id_a,
+        "kvco_ghz_v": (f_plus - f_minus) / (2 * KVCO_STEP_V),
+        "vtune": {f"{vt:g}": p for vt, p in points.items()},
+        "f_low_ghz": f_low,
+        "f_high_ghz": f_high,
+        "range_tuned_ghz": (f_high - f_low) if f_low is not None and f_high is not None else None,
+        "range_fixed_mhz": min(ranges) if len(ranges) == len(points) else None,
+        "swing_v": min(p["swing_v"] for p in points.values()),
+        "phase_k_deg": worst_k,
+        "phase_budget_deg": worst_phase,
+        "imbalance_3sigma_db": worst_amp,
+        "sigma_rel": sigma,
+    }
+
+
+def _pair_sigma(dev: Device, group: dict, mm: dict) -> float:
+    """Relative sigma of the I-Q difference of one pair kind's DC current."""
+    area = group["w_um"] * group["l_um"]
+    vt = mm["sg13g2_lv_nmos_delvto_mm"] / math.sqrt(area)
+    beta = mm["sg13g2_lv_nmos_factuo_mm"] / math.sqrt(area)
+    return math.hypot(dev.gm_s / dev.id_a * vt, beta)
+
+
+def predict(d: Design, opt: Options | None = None, names: tuple[str, ...] | None = None,
+            limits: Path = LIMITS) -> dict:
+    """Every corner of the specification, or the named ones."""
+    opt = opt or Options()
+    names = names or tuple(corners(limits))
+    return {"sizing": d.source, "theta_deg": opt.theta_deg, "k_iq": opt.k_iq,
+            "c_neutral_ff": opt.c_neutral_f * 1e15,
+            "corners": {n: predict_corner(d, n, opt, limits) for n in names}}
+
+
+# ----------------------------------------------------------------------
+# Report
+# ----------------------------------------------------------------------
+
+def _fmt(value, spec: str) -> str:
+    return "-" if value is None else format(value, spec)
+
+
+ROWS = [
+    ("f0 at VTUNE 0 / 0.6 / 1.2 V", "GHz", lambda c: " / ".join(_fmt(c["vtune"][v]["f0_ghz"], ".3f") for v in ("0", "0.6", "1.2"))),
+    ("KVCO at 0.6 V", "GHz/V", lambda c: _fmt(c["kvco_ghz_v"], ".3f")),
+    ("power", "mW", lambda c: _fmt(c["power_mw"], ".3f")),
+    ("swing at VTUNE 0 / 0.6 / 1.2 V", "V", lambda c: " / ".join(_fmt(c["vtune"][v]["swing_v"], ".3f") for v in ("0", "0.6", "1.2"))),
+    ("margin, Q lagging (designed)", "", lambda c: " / ".join(_fmt(c["vtune"][v]["margin"], ".3f") for v in ("0", "0.6", "1.2"))),
+    ("margin, Q leading (other)", "", lambda c: " / ".join(_fmt(c["vtune"][v]["margin_other"], ".3f") for v in ("0", "0.6", "1.2"))),
+    ("f_low at VTUNE 0 V (input)", "GHz", lambda c: _fmt(c["f_low_ghz"], ".3f")),
+    ("f_high at VTUNE 1.2 V (input)", "GHz", lambda c: _fmt(c["f_high_ghz"], ".3f")),
+    ("tuned lock range", "GHz", lambda c: _fmt(c["range_tuned_ghz"], ".3f")),
+    ("least fixed-VTUNE lock range", "MHz", lambda c: _fmt(c["range_fixed_mhz"], ".0f")),
+    ("4 f0 channel current, 0.6 V", "mA", lambda c: _fmt(c["vtune"]["0.6"].get("i4_ma"), ".2f")),
+    ("phase error from tank k", "deg", lambda c: _fmt(c["phase_k_deg"], ".3f")),
+    ("phase error budget, |k| + 3 sigma", "deg", lambda c: _fmt(c["phase_budget_deg"], ".3f")),
+    ("I/Q imbalance, 3 sigma", "dB", lambda c: _fmt(c["imbalance_3sigma_db"], ".3f")),
+]
+
+
+def table(result: dict) -> str:
+    names = list(result["corners"])
+    head = f"{'figure':<36} {'unit':<6}" + "".join(f" {n:>26}" for n in names)
+    lines = [f"predicted figures of {result['sizing']} (theta {result['theta_deg']:g} deg, "
+             f"tank k {result['k_iq']:g}, neutralising C {result['c_neutral_ff']:g} fF)", head, "-" * len(head)]
+    for label, unit, get in ROWS:
+        lines.append(f"{label:<36} {unit:<6}" + "".join(f" {get(result['corners'][n]):>26}" for n in names))
+    return "\n".join(lines)
+
+
+def _jsonable(value):
+    if isinstance(value, dict):
+        return {k: _jsonable(v) for k, v in value.items()}
+    if isinstance(value, (list, tuple)):
+        return [_jsonable(v) for v in value]
+    if isinstance(value, (np.floating, np.integer)):
+        return value.item()
+    if isinstance(value, np.bool_):
+        return bool(value)
+    return value
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(prog="dapsize predict", description="Predicted figures of one sizing at each corner")
+    ap.add_argument("--sizing", type=Path, default=SIZING, help="ilfd_core sizing file")
+    ap.add_argument("--corner", action="append", help="one corner (repeat for more); default every corner")
+    ap.add_argument("--theta-deg", type=float, default=0.0, help="lag added in the coupling path, deg")
+    ap.add_argument("--k-iq", type=float, default=0.0, help="differential I-Q coupling of the tanks")
+    ap.add_argument("--c-neutral-ff", type=float, default=0.0,
+                    help="neutralising C between same-sign outputs, fF (negative: IP-QM)")
+    ap.add_argument("--json", action="store_true", help="print JSON instead of the table")
+    args = ap.parse_args(argv)
+    opt = Options(args.theta_deg, args.k_iq, args.c_neutral_ff * 1e-15)
+    try:
+        start = time.perf_counter()
+        result = predict(design(args.sizing), opt, tuple(args.corner) if args.corner else None)
+        seconds = time.perf_counter() - start
+    except (PredictError, gmid.GmidError, startup.StartupError, lockrange.LockRangeError,
+            quadrature.QuadratureError, spiral.SpiralError) as err:
+        print(f"dapsize predict: {err}", file=sys.stderr)
+        return 2
+    if args.json:
+        print(json.dumps(_jsonable(result), indent=1))
+    else:
+        print(table(result))
+        print(f"prediction seconds = {seconds:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -12,21 +12,30 @@ and PMOS varactors.
 
 ## The two commands
 
-    make        # the main job: renders the netlists, draws the GDS, sweeps the gm/ID tables, prints the sizing table
+    make        # the main job: renders the netlists, draws the GDS, sweeps the gm/ID and varactor tables,
+                # prints the sizing table and the predicted figures
     make test   # the tests: pytest, then `signoff run signoff/ilfd.toml`
 
 Both set up everything they need on a fresh machine: `make` creates `.venv`
-and installs the package (`pyproject.toml`) into it. Later steps add the
-predictor and the optimizer to `make`. `make test` never re-sizes: it uses the
-committed sizing files.
+and installs the package (`pyproject.toml`) into it. A later step adds the
+optimizer to `make`. `make test` never re-sizes: it uses the committed sizing
+files.
 
 Other targets: `make netlist` (re-render `cells/*/NAME.spice` and the budget
 decks after a sizing change), `make gds` (`build/gds/qvco_core.gds` and
 `build/gds/tank_spiral.gds`), `make extract` (the project's own extraction of
 `tank_spiral`, with the spiral as its model), `make gmid` (the gm/ID tables
-in `build/gmid/`, about 15 s), `make plots` (`doc/gmid.png` and
-`doc/spiral.png`), `make table`, and `make budget` (the cost per simulated ns
-of the extracted core, a few minutes; see *Simulation budget*).
+in `build/gmid/`, under two minutes), `make varactor` (C, G and Q at 11.25 GHz
+of the tank varactor against VTUNE, per corner and L, in `build/varactor/`,
+about 1 s), `make predict` (the predicted figures of the committed sizing at
+each corner), `make plots` (`doc/gmid.png` and `doc/spiral.png`),
+`make table`, and `make budget` (the cost per simulated ns of the extracted
+core, a few minutes; see *Simulation budget*).
+
+`dapsize predict` prints f0 over VTUNE, KVCO, power, swing, the start-up
+margin of both quadrature modes, the lock edges and ranges, and the
+phase-error budget of a sizing at each corner, or JSON with `--json` (see
+*Predictor*).
 
 `dapsize spiral --w 4 --d 45 --nr 2` prints L, R, Q, Rp and self-resonance of
 a kit spiral at each corner (see *Spiral model, coupling and the tank
@@ -46,7 +55,8 @@ spiral*).
 
     cells/NAME/       sizing.json and the rendered schematic NAME.spice of each cell
     dapsize/          the package: sizing files, netlists (Jinja2), layout generator,
-                      spiral model and coupling, gm/ID tables, own extraction
+                      spiral model and coupling, gm/ID and varactor tables, own
+                      extraction, the predictor (start-up, lock range, quadrature)
     dapsize/templates Jinja2 sources of the cell netlists
     tech/sg13g2/      laygo2 grids and templates of the kit's devices
     models/           spiral.lib, the SPICE model of the kit's spirals inductor2 and inductor3
@@ -55,7 +65,7 @@ spiral*).
                       specification), pending (the open items)
     tests/            pytest
     doc/              First hand sizing, Simulation budget, Spiral model, coupling and
-                      the tank spiral, gm/ID tables, the review table
+                      the tank spiral, gm/ID tables, Predictor, the review table
 
 The plan of the project is *dapsize — design plan*; its design review is
 *Design review of the dapsize plan*. The state of each review finding, with
