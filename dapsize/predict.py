@@ -44,7 +44,6 @@ import os
 import re
 import sys
 import time
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -152,14 +151,12 @@ def mismatch() -> dict[str, float]:
 def corners(limits: Path = LIMITS) -> dict[str, dict]:
     """Each corner of the specification: MOS corner, MIM corner, VDD and the spiral's parameters."""
     try:
-        data = tomllib.loads(Path(limits).read_text())
-    except OSError as err:
-        raise PredictError(f"{limits}: cannot read the specification ({err.strerror})") from None
-    except tomllib.TOMLDecodeError as err:
-        raise PredictError(f"{limits}: not valid TOML ({err})") from None
-    params = spiral.corners(limits)
+        tables = spiral.corner_tables(limits)
+        params = spiral.corners(limits)
+    except spiral.SpiralError as err:
+        raise PredictError(str(err)) from None
     out = {}
-    for corner in data.get("corner", []):
+    for corner in tables:
         name = corner.get("name")
         if corner.get("process") not in gmid.CORNERS or "vdd" not in corner:
             raise PredictError(f"{limits}: corner '{name}' has no known process or no vdd")

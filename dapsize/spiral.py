@@ -105,16 +105,21 @@ def _read_process(lib: Path) -> dict[str, float]:
     return found
 
 
-def corners(limits: Path = LIMITS) -> dict[str, dict[str, float]]:
-    """spiral_rsh and spiral_cscale of each corner of the locked specification."""
+def corner_tables(limits: Path = LIMITS) -> list[dict]:
+    """The [[corner]] tables of the locked specification, as read."""
     try:
         data = tomllib.loads(Path(limits).read_text())
     except OSError as err:
         raise SpiralError(f"{limits}: cannot read the specification ({err.strerror})") from None
     except tomllib.TOMLDecodeError as err:
         raise SpiralError(f"{limits}: not valid TOML ({err})") from None
+    return data.get("corner", [])
+
+
+def corners(limits: Path = LIMITS) -> dict[str, dict[str, float]]:
+    """spiral_rsh and spiral_cscale of each corner of the locked specification."""
     out = {}
-    for corner in data.get("corner", []):
+    for corner in corner_tables(limits):
         params = corner.get("params", {})
         missing = [key for key in ("spiral_rsh", "spiral_cscale") if key not in params]
         if missing:
