@@ -404,18 +404,18 @@ LAW_STEP_V = 0.002
 def law(group: dict, corner: str, b: Bias, vdd: float, tables: Path | None) -> lockrange.Law:
     """The core device's current and gm against a gate step, at its bias VDS and VSB.
 
-    The gm/ID table's VGS column at that VDS and VSB, interpolated in the
-    logarithm of the current between its 25 mV nodes.
+    gm/ID of the table's VGS column at that VDS and VSB, interpolated between
+    its 25 mV nodes and integrated from the bias, so that the current over
+    its bias value is exp of the integral and gm its derivative.
     """
     vgs0 = vdd - b.v_a
     args = (NMOS, corner, group["l_um"])
-    grid, idw = gmid.column(*args, "id_w_ua_um", vgs0, tables, b.v_a)
-    _, gm_id = gmid.column(*args, "gm_id_per_v", vgs0, tables, b.v_a)
-    ref = gmid.lookup(*args, "id_w_ua_um", vgs0, vgs0, tables, b.v_a)
+    grid, gm_id = gmid.column(*args, "gm_id_per_v", vgs0, tables, b.v_a)
     steps = lockrange.steps(grid[0] - vgs0, grid[-1] - vgs0, LAW_STEP_V)
-    current = np.exp(np.interp(steps + vgs0, grid, np.log(idw))) / ref
-    gm = np.interp(steps + vgs0, grid, gm_id) * current
-    return lockrange.Law(steps, current, gm)
+    slope = np.interp(steps + vgs0, grid, gm_id)
+    rise = np.concatenate(([0.0], np.cumsum((slope[1:] + slope[:-1]) / 2 * np.diff(steps))))
+    current = np.exp(rise - np.interp(0.0, steps, rise))
+    return lockrange.Law(steps, current, slope * current)
 
 
 @dataclass(frozen=True)
@@ -547,6 +547,9 @@ def predict_corner(d: Design, name: str, opt: Options, limits: Path = LIMITS) ->
         worst_k = max(worst_k, abs(p["phase_k_deg"]))
         p.pop("dc_dv_f")
 
+    # a point without oscillation has no lock range and no quadrature errors
+    if any(p["swing_v"] <= 0 for p in points.values()):
+        worst_phase = worst_amp = worst_k = None
     f_low = points[0.0].get("f_low_ghz")
     f_high = points[1.2].get("f_high_ghz")
     ranges = [p["range_mhz"] for p in points.values() if p.get("range_mhz") is not None]

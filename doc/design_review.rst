@@ -67,8 +67,13 @@ below.
      - high
      - Every injecting deck measures its own f0 in a free-running preamble
        and injects at 4 times that f0.
-     - Not built yet. The quad bench comes with step 4 and the lock bench
-       with step 7.
+     - In part. The predictor's f0 of the first sizing is 0.6 to 1.0 % below
+       the transient (run F) at tt, VTUNE 0 and 0.6 V
+       (``test_free_running_against_run_f``), while its lock range there is
+       40 to 54 MHz at the input (*Predictor*, Section 4), so 4 times its f0
+       lies outside the lock range and no bench may start from it. The
+       transient run ``lock_fit`` measures its own f0 first. The quad bench
+       comes with step 4 and the lock bench with step 7.
    * - DR-3
      - A dead or unlocked circuit reads as locked and in quadrature. A dead
        oscillator printed 10.3 GHz, 0.4 deg and 0.02 dB.
@@ -143,9 +148,16 @@ below.
        first-cut spirals with I+ and I- on one diagonal the differential I-Q
        coupling is -0.0051 % against 0.50 % for one adjacent pair, and side
        by side it is 0.68 % (``tests/test_coupling.py``, and ``python -m
-       dapsize.coupling quad``). The floorplan comes with step 5 and the K
-       elements with the extraction of step 9, rows
-       ``scope:layout:spirals_symmetry`` and ``scope:layout:extraction``.
+       dapsize.coupling quad``). The phase-error budget of the predictor
+       carries the tank coupling as -k Q / m from the coupled-tank steady
+       state, -1.1 deg for k = 0.1 % at Q 10 and m 0.5, and a neutralising
+       capacitor of k C_node between same-sign outputs brings it under
+       0.1 deg (``test_k_of_a_tenth_of_a_percent_at_q_10_and_m_half``,
+       ``test_neutralising_capacitor_of_the_right_size_and_of_the_wrong_sign``,
+       ``test_tank_coupling_and_its_neutralisation``; ``dapsize predict
+       --k-iq``). The floorplan comes with step 5 and the K elements with
+       the extraction of step 9, rows ``scope:layout:spirals_symmetry`` and
+       ``scope:layout:extraction``.
    * - DR-9
      - The kit's corners leave the spiral metal typical. A core at 0.33 V
        swing at ss would give 0.25 to 0.29 V with real metal loss.
@@ -226,8 +238,13 @@ are listed below.
      - high
      - The free bench starts from each quadrature sequence at full amplitude
        at each corner and both VTUNE ends, and prints swing 0 unless both
-       settle to the designed one.
-     - Runs ``quad_start_tt`` and ``quad_start_ff`` (phased kicks of 72 fC,
+       settle to the designed one. The predictor gives the small-signal
+       margin of both modes at every corner and VTUNE, so that the mode is
+       a sizing constraint.
+     - The predicted margins of the other (Q-leading) mode agree with run A
+       within 10 % at tt and ff at VTUNE 0, 0.6 and 1.2 V
+       (``test_other_mode_against_run_a``). Runs ``quad_start_tt`` and
+       ``quad_start_ff`` (phased kicks of 72 fC,
        60 ns). From the Q-leading start the core returns to the designed
        Q-lagging sequence within 5 to 10 ns at tt (VTUNE 0 and 1.2 V) and ff
        (VTUNE 0). At ff, VTUNE 1.2 V neither start reaches quadrature (347
@@ -297,8 +314,13 @@ findings and their state are listed below.
      - The constraint is the other mode's absolute margin at ff at both
        VTUNE ends (1.15 on present data, to be refitted). The coupling phase
        shift is a sizing variable.
-     - Not built yet. The start-up model comes with step 3 and the refit
-       with step 6, row ``scope:model:startup``.
+     - In part. ``dapsize/startup.py`` gives the other mode's absolute
+       margin at every corner and VTUNE (ff: 1.13, 1.29 and 1.33 at VTUNE 0,
+       0.6 and 1.2 V, against run A's 1.11, 1.27 and 1.31), with a margin of
+       0.99 failing and 1.01 passing, and a coupling lag theta as an input
+       (``test_other_mode_against_run_a``,
+       ``test_coupling_lag_favours_the_designed_mode``). The refit of the
+       threshold comes with step 6, row ``scope:sizing:optimizer``.
    * - TR-3
      - The plan's benches added to 8,580 ns, 96.5 min on 2 cores, past the
        specification's 60-minute CI limit.
@@ -316,9 +338,17 @@ findings and their state are listed below.
      - The predictor caps the converted injection at a large-signal limit
        fitted on simulation. The two match forms are compared by the
        transient lock half-width at 0 dBm.
-     - Not built yet. The lock-range model comes with step 3 and the match
-       choice with step 5, rows ``scope:model:lock_range`` and
-       ``scope:layout:tank``.
+     - In part. The predictor drives node A from the match's small-signal
+       voltage and takes the channels' large-signal current at 4 f0, which
+       saturates as they cut off (2.59 mA for the first cut's series form at
+       tt, VTUNE 0.6 V, against 3.95 mA small-signal), under a bound of
+       2 I_tail (``test_match_currents_against_ngspice``,
+       ``test_cap_just_past_the_limit``). Its lock range of the series form
+       agrees with the transient run ``lock_fit`` (*Predictor*, Section 5),
+       but it ranks the two forms the wrong way: the transient locks the
+       L-section's stronger drive over a narrower range, as this finding
+       expects (row ``tests:miss:lock_range_lsection``). The match choice
+       comes with step 5, row ``scope:layout:tank``.
    * - TR-5
      - The field-check acceptance (5 % in L, 10 % in Q) is wider than the
        band margins, so an accepted model can hide a failing band edge.

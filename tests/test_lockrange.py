@@ -214,12 +214,16 @@ def test_match_currents_against_ngspice(tmp_path):
         got = lockrange.inject(form, y_l5, predict._series_rc(kit_c["esr_ohm"], c1, w), y_a, y_a.real)
         assert abs(got.i_in_a) == pytest.approx(found[f"i_{form}"], rel=0.01), form
         assert abs(got.v_a_v) == pytest.approx(found[f"a_{form}"], rel=0.01), form
-    # the L-section drives more current into node A, both stay under the cap once converted
+    # the L-section drives node A harder; its small-signal channel current passes
+    # the cap, while the channels' large-signal current of both forms stays under it
     assert found["a_lsection"] > found["a_series"]
-    i_tail = 2.79e-3
+    d = predict.design()
+    b = predict.bias(d, "tt", 1.2)
+    _, g_channels = predict.node_a(b, F4)
+    cur = lockrange.curve(0.5, predict.law(d.core, "tt", b, 1.2, None))
+    assert found["a_lsection"] * g_channels > lockrange.INJECTION_CAP * b.i_tail_a
     for form in ("series", "lsection"):
-        channels = found[f"a_{form}"] * abs(y_a)
-        assert lockrange.capped(channels, i_tail) <= lockrange.INJECTION_CAP * i_tail
+        assert lockrange.channel_current(cur, 0.262, found[f"a_{form}"]) < lockrange.INJECTION_CAP
 
 
 def test_cap_just_past_the_limit():
@@ -227,3 +231,15 @@ def test_cap_just_past_the_limit():
     assert lockrange.capped(5.6e-3, 2.79e-3) == pytest.approx(2 * 2.79e-3)
     with pytest.raises(LockRangeError, match="tail current"):
         lockrange.capped(1e-3, 0.0)
+
+
+def test_channel_current_of_a_small_drive_by_hand():
+    # all eight devices at one gm/ID: the channels answer V_A with (gm/ID) I_tail V_A
+    d = predict.design()
+    b = predict.bias(d, "tt", 1.2)
+    cur = lockrange.curve(0.5, predict.law(d.core, "tt", b, 1.2, None))
+    gm_id = b.core.gm_s / b.core.id_a
+    assert lockrange.channel_current(cur, 1e-3, 1e-3) == pytest.approx(gm_id * 1e-3, rel=0.02)
+    assert lockrange.channel_current(cur, 0.262, 0.0) == 0.0
+    with pytest.raises(LockRangeError, match="non-negative"):
+        lockrange.channel_current(cur, 0.262, -1e-3)

@@ -79,8 +79,8 @@ def test_bias_and_power_against_run_a(first, run_a, corner):
     assert got["i_tail_ma"] == pytest.approx(run_a[corner]["op_itail_ma"], rel=0.01)
     assert got["gm_core_ms"] == pytest.approx(run_a[corner]["op_gm_core_ms"], rel=0.01)
     assert got["power_mw"] == pytest.approx(run_a[corner]["op_power_mw"], rel=POWER_TOL)
-    z = got["vtune"]["0.6"]["z_a_ohm"]
-    assert complex(*z) == pytest.approx(complex(run_a[corner]["a_z_re_ohm"], run_a[corner]["a_z_im_ohm"]), rel=0.05)
+    y_a, _ = predict.node_a(predict.bias(predict.design(), corner, 1.2), 45e9)
+    assert 1 / y_a == pytest.approx(complex(run_a[corner]["a_z_re_ohm"], run_a[corner]["a_z_im_ohm"]), rel=0.05)
 
 
 @pytest.mark.parametrize("vtune", ["0", "0.6"])
@@ -138,6 +138,16 @@ def test_more_tail_current_raises_the_margin_and_the_power(tmp_path, first):
     assert more["power_mw"] > base["power_mw"]
 
 
+def test_dead_core_has_no_swing_no_lock_range_and_no_phase_figure(tmp_path):
+    got = predict.predict(_with(tmp_path, ibias_ua=30), names=("ss",))["corners"]["ss"]
+    assert got["vtune"]["0"]["margin"] < 1
+    assert got["vtune"]["0"]["swing_v"] == 0.0
+    assert got["f_low_ghz"] is None and got["range_tuned_ghz"] is None
+    assert got["phase_budget_deg"] is None and got["imbalance_3sigma_db"] is None
+    assert "-" in predict.table({"sizing": "x", "theta_deg": 0, "k_iq": 0, "c_neutral_ff": 0,
+                                 "corners": {"ss": got}})
+
+
 def test_tank_coupling_and_its_neutralisation(first):
     d = predict.design()
     plain = predict.predict(d, predict.Options(k_iq=0.001), names=("tt",))["corners"]["tt"]
@@ -157,6 +167,57 @@ def test_inductor3_and_lsection_sizing_predicts(tmp_path):
 
 def first_channels():
     return predict.predict(predict.design(), names=("tt",))["corners"]["tt"]["vtune"]["0.6"]["i_channels_ma"]
+
+
+# ----------------------------------------------------------------------
+# Lock range against the transient run lock_fit
+# ----------------------------------------------------------------------
+
+LOCK_TOL = 0.25
+
+
+def lock_fit():
+    return json.loads((ROOT / "tests/cases/lock_fit_tt.json").read_text())
+
+
+def _lsection(tmp_path):
+    return _with(tmp_path, match_form="lsection", match_c={"model": "cap_cmim", "w_um": 17.9, "l_um": 17.9})
+
+
+def _range_inside(predicted_mhz, run):
+    locked = (run["lock_high_ghz"] - run["lock_low_ghz"]) * 1e3
+    unlocked = (run["unlock_high_ghz"] - run["unlock_low_ghz"]) * 1e3
+    return (1 - LOCK_TOL) * locked <= predicted_mhz <= (1 + LOCK_TOL) * unlocked
+
+
+def test_lock_range_of_the_series_form_against_the_transient(first):
+    run = lock_fit()["series"]
+    assert _range_inside(first["corners"]["tt"]["vtune"]["0.6"]["range_mhz"], run)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: tests:miss:lock_range_lsection")
+def test_lock_range_of_the_lsection_against_the_transient(tmp_path):
+    run = lock_fit()["lsection"]
+    got = predict.predict(_lsection(tmp_path), names=("tt",))["corners"]["tt"]["vtune"]["0.6"]
+    assert _range_inside(got["range_mhz"], run)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss: tests:miss:lock_edge_offsets")
+def test_lock_edges_as_offsets_from_four_f0_against_the_transient(first):
+    run = lock_fit()["series"]
+    got = first["corners"]["tt"]["vtune"]["0.6"]
+    four_f0 = 4 * got["f0_ghz"]
+    for predicted, low, high in ((got["f_low_ghz"] - four_f0, run["unlock_low_ghz"], run["lock_low_ghz"]),
+                                 (got["f_high_ghz"] - four_f0, run["lock_high_ghz"], run["unlock_high_ghz"])):
+        low, high = sorted((low - run["four_f0_ghz"], high - run["four_f0_ghz"]))
+        assert low - LOCK_TOL * abs(low) <= predicted <= high + LOCK_TOL * abs(high)
+
+
+def test_lock_fit_record_is_whole():
+    data = lock_fit()
+    for form in ("series", "lsection"):
+        run = data[form]
+        assert run["unlock_low_ghz"] < run["lock_low_ghz"] < run["lock_high_ghz"] < run["unlock_high_ghz"]
 
 
 # ----------------------------------------------------------------------
