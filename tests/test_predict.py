@@ -181,7 +181,7 @@ def lock_fit():
 
 
 def _lsection(tmp_path):
-    return _with(tmp_path, match_form="lsection", match_c={"model": "cap_cmim", "w_um": 17.9, "l_um": 17.9})
+    return _with(tmp_path, match_form="lsection", match_c={"model": "cap_cmim", "w_um": 17.95, "l_um": 17.95})
 
 
 def _range_inside(predicted_mhz, run):

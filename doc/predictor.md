@@ -235,16 +235,18 @@ The transient run `lock_fit` (`benches/sizing/lock_fit.cir` with
 sizing at tt, VTUNE 0.6 V, started in the designed sequence. It measures f0
 free-running in the same deck first, and calls a run locked when the output
 frequency is f_in / 4 and its phase against f_in / 4 holds still over two
-late windows. Each edge is bisected from 4 f0 over a fixed count of steps.
+late windows. Each edge is bisected from a locked centre over a fixed count
+of steps. The figures below come from `python3 ../../../benches/sizing/lock_fit.py
+--steps 10`, 160 ns per run and about 95 s of wall time per run.
 Two match forms were run, the first cut's series form and an L-section
-(`inductor2` w=2u d=15.48u nr_r=1 shunt at RFIN, `cap_cmim` 17.9 x 17.9 um
+(`inductor2` w=2u d=15.48u nr_r=1 shunt at RFIN, `cap_cmim` 17.95 x 17.95 um
 into node A). The next table gives the last locked and first unlocked input
 frequencies as offsets from 4 f0, and the predicted edges.
 
 | form | run | 4 f0 | low edge | high edge | lock range | predicted range |
 |---|---|---|---|---|---|---|
 | series | 160 ns | 47.465 GHz | +3.9 (0.0) MHz | +50.8 (+54.7) MHz | 46.9 to 54.7 MHz | 53.6 MHz, edges -26.7 and +26.9 MHz |
-| L-section | 40 ns | 47.448 GHz | +43.0 (+39.1) MHz | +82.0 (+85.9) MHz | 39.0 to 46.8 MHz | 149 MHz |
+| L-section | 160 ns | 47.464 GHz | +43.0 (+39.1) MHz | +78.1 (+82.0) MHz | 35.1 to 42.9 MHz | 149 MHz |
 
 The figures are held in `tests/cases/lock_fit_tt.json`. The predicted range
 of the series form lies inside the run's bracket (test
@@ -254,7 +256,7 @@ cases miss and stay listed as open items:
 - the lock window sits above 4 f0 in the transient, while the model centres
   it on 4 f0 (`tests:miss:lock_edge_offsets`);
 - the L-section drives node A at about 157 mV against 78 mV for the series
-  form, and the transient's swing falls from 0.276 to 0.203 V under that
+  form, and the transient's swing falls from 0.276 to 0.207 V under that
   drive, so its lock range is narrower than the series form's. The model
   keeps the free-running swing and predicts 149 MHz
   (`tests:miss:lock_range_lsection`).
