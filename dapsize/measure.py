@@ -24,13 +24,23 @@ sequence reads about 180 deg and never 0. The imbalance is
 20 log10(|V_I| / |V_Q|). A row's figure is the magnitude of the signed
 value, taken after it is formed.
 
+Cycles. A rising zero crossing counts only where v comes from below
+-HYSTERESIS_V and goes on above +HYSTERESIS_V, so that the noise of a dead
+output counts no cycle.
+
+Settled start. A free-running start has settled to the designed sequence
+where, over STEADY_PARTS parts of its late window, each of whole cycles,
+the signed error stays within SEQUENCE_BOUND_DEG, moves by at most
+STEADY_PHASE_DEG, and the amplitudes move by at most STEADY_SWING.
+
 Proof of lock. The record after injection is cut into windows of N output
 cycles (N / f_out each, f_out = f_in / 4), ending at the record's end. The
 run is locked when in every window the differential I output has exactly N
-rising zero crossings (one I cycle per four input cycles), the phase of its
-fundamental at f_out against the input's time base stays within
-LOCK_PHASE_BOUND_DEG of every other window's, and the half peak-to-peak of
-both I and Q is at least the specification's startup_swing.
+rising zero crossings (one I cycle per four input cycles), the half
+peak-to-peak of both I and Q is at least the specification's
+startup_swing, and the signed error is within SEQUENCE_BOUND_DEG, and when
+the phase of I's fundamental at f_out against the input's time base
+spreads by at most LOCK_PHASE_BOUND_DEG over the windows.
 """
 
 from __future__ import annotations

@@ -73,7 +73,12 @@ below.
        40 to 54 MHz at the input (*Predictor*, Section 4), so 4 times its f0
        lies outside the lock range and no bench may start from it. The
        transient run ``lock_fit`` measures its own f0 first. The quad bench
-       comes with step 4 and the lock bench with step 7.
+       measures f0 in a 15 ns free-running preamble of the same deck,
+       corner and Monte Carlo sample and injects at 4 times it; the
+       measurement reads the preamble's record again and stops where the
+       deck's f0 differs by more than 2e-4
+       (``test_quad_preamble_that_disagrees_with_the_deck_fails``; *Free and
+       quad benches*, Section 3.1). The lock bench comes with step 7.
    * - DR-3
      - A dead or unlocked circuit reads as locked and in quadrature. A dead
        oscillator printed 10.3 GHz, 0.4 deg and 0.02 dB.
@@ -81,8 +86,18 @@ below.
      - Proof of lock gates every lock and quad figure (cycle count per
        window, bounded phase to input/4, swing of at least 0.3 V). An
        unproven lock prints a failing value and exits 0.
-     - Not built yet. The free and quad benches come with step 4, the lock
-       bench with step 7.
+     - In part. The quad bench proves lock in six windows of 32 output
+       cycles (32 I cycles each, I and Q at 0.3 V or more, the designed
+       sequence within 45 deg, the phase to input/4 within a 5 deg spread)
+       and prints 180 deg and 99 dB where lock is not proven (*Free and quad
+       benches*, Section 3.2). A record that dies halfway, slips an output
+       or an input cycle, runs in the other sequence, beats, or is noise
+       fails the proof (``tests/test_measure.py``), and both decks with
+       IBIAS off print a swing under 1 mV, no f0, 180 deg and 99 dB
+       (``test_quad_bench_on_a_dead_core_prints_failing_figures``). A copy
+       of the quad deck with IBIAS 120 uA, injected 25 MHz above 4 f0,
+       proves lock (``test_quad_bench_proves_a_real_lock``). The lock bench
+       comes with step 7.
    * - DR-4
      - Lock edges from slow ramps are 57 % too far out at 1 MHz/ns, and a
        ramp accurate to 10 % takes 82 min per corner.
@@ -128,8 +143,12 @@ below.
      - medium
      - The swing is the peak over a fixed late window, independent of f0.
        A dead core prints a swing near 0 and exits 0.
-     - Not built yet. The free bench comes with step 4, row
-       ``ilfd:spec:startup_swing``.
+     - The free bench takes the swing as the half peak-to-peak over the
+       late window of each start and counts a zero crossing only past
+       10 mV, and a deck with IBIAS off prints a swing under 1 mV and no f0
+       (``test_free_bench_on_a_dead_core_prints_no_swing``, *Free and quad
+       benches*, Section 2.3). The planted fault ``tail_shrunk`` comes with
+       step 10.
    * - DR-8
      - A 0.3 % coupling between one I and one Q spiral gives 4.2 deg of
        phase error, and the extracted netlist has no coupling at all.
@@ -248,8 +267,14 @@ are listed below.
        60 ns). From the Q-leading start the core returns to the designed
        Q-lagging sequence within 5 to 10 ns at tt (VTUNE 0 and 1.2 V) and ff
        (VTUNE 0). At ff, VTUNE 1.2 V neither start reaches quadrature (347
-       and 192 deg). The rule stands in row ``scope:proof:corners`` (step 4),
-       the loss at ff in ``ilfd:spec:phase_error_centre``.
+       and 192 deg). The free bench runs both starts at each corner and both
+       VTUNE ends in every ``signoff run`` and prints swing 0 unless all
+       four settle to the designed sequence, steady to 2 deg and 2 % over
+       the late window (*Free and quad benches*, Sections 2.3 and 4). On
+       the first hand sizing it prints 0 at ff, where neither start at
+       VTUNE 1.2 V settles, in row ``ilfd:spec:startup_swing/schematic``. A
+       start that stays in the other sequence prints swing 0
+       (``test_free_swing_is_zero_unless_both_starts_settle``).
    * - SR-3
      - Lock edges are extrapolated from Adler's relation instead of being
        proven.
@@ -275,8 +300,12 @@ are listed below.
      - medium
      - Each figure is the magnitude taken after the signed error is formed.
        A negative case just past each limit is among the tests.
-     - Not built yet. The rule stands in the ``buffer_offset``, phase-error
-       and imbalance rows (steps 4 and 7, Release 3).
+     - In part. The quad bench forms the signed error against the designed
+       -90 deg and takes the magnitude after: two sines 87 deg apart give
+       3 deg, the reversed sequence reads 177 to 180 deg, and -2.05 and
+       +2.05 deg fail where -1.95 and +1.95 deg pass; the same holds at
+       +-0.51 and +-0.49 dB for the imbalance (``tests/test_measure.py``).
+       The lock rows come with step 7 and ``buffer_offset`` with Release 3.
 
 4. Second round: the tank and floorplan change (TR-1 to TR-5)
 =============================================================
@@ -319,17 +348,23 @@ findings and their state are listed below.
        0.6 and 1.2 V, against run A's 1.11, 1.27 and 1.31), with a margin of
        0.99 failing and 1.01 passing, and a coupling lag theta as an input
        (``test_other_mode_against_run_a``,
-       ``test_coupling_lag_favours_the_designed_mode``). The refit of the
-       threshold comes with step 6, row ``scope:sizing:optimizer``.
+       ``test_coupling_lag_favours_the_designed_mode``). The free bench
+       shows the loss at ff, VTUNE 1.2 V, where the predicted other-mode
+       margin is 1.33: neither start settles (*Free and quad benches*,
+       Section 4). The refit of the threshold comes with step 6, row
+       ``scope:sizing:optimizer``.
    * - TR-3
      - The plan's benches added to 8,580 ns, 96.5 min on 2 cores, past the
        specification's 60-minute CI limit.
      - medium
      - CI ends within 60 min, designed for 45 min on 2 cores. The CI benches
        are cut to about 4,150 extracted ns, with long forms outside CI.
-     - In part. ``.ci/run`` on a clean clone of commit 11a34e2, with an
-       empty HOME, ends in 61 s with no bench yet. The bench costs are
-       measured as each bench lands (*Simulation budget*).
+     - In part. ``.ci/run`` on a clean clone of commit 3a15756, with an
+       empty HOME and two cores (``taskset -c 0,1``), ends in 12 min 5 s
+       with the free and quad benches at three corners and 30 Monte Carlo
+       samples of the quad bench, 2,310 schematic ns in a 355 s spec check
+       (*Simulation budget*, Section 6). The bench costs are measured as
+       each bench lands.
    * - TR-4
      - The match is chosen on a small-signal current that the channels
        cannot carry. A linear predictor overstates the lock half-width about

@@ -416,13 +416,13 @@ def test_free_bench_f0_against_run_a(tmp_path):
 
 
 # ----------------------------------------------------------------------
-# Dead core in the bench decks
+# Bench decks on a dead core and on a locked one
 # ----------------------------------------------------------------------
 
-def dead_copy(deck: Path, work: Path, shorter: dict[str, str]) -> Path:
-    """A copy of the deck with IBIAS off, so that the core never starts, and shorter runs."""
+def deck_copy(deck: Path, work: Path, changes: dict[str, str]) -> Path:
+    """A copy of the deck with lines changed, each of which must be found."""
     text = deck.read_text()
-    for old, new in {"IB vdd ib dc 100u": "IB vdd ib dc 0", **shorter}.items():
+    for old, new in changes.items():
         assert old in text, f"{deck.name}: no line '{old}'"
         text = text.replace(old, new)
     work.mkdir(parents=True, exist_ok=True)
@@ -432,7 +432,8 @@ def dead_copy(deck: Path, work: Path, shorter: dict[str, str]) -> Path:
 
 
 def test_free_bench_on_a_dead_core_prints_no_swing(tmp_path):
-    deck = dead_copy(ROOT / "benches" / "free.sp", tmp_path, {
+    deck = deck_copy(ROOT / "benches" / "free.sp", tmp_path, {
+        "IB vdd ib dc 100u": "IB vdd ib dc 0",
         "set start_ns = 30": "set start_ns = 10", "set ramp_from_ns = 30": "set ramp_from_ns = 10",
         "set ramp_to_ns = 70": "set ramp_to_ns = 20", "set stop_ns = 75": "set stop_ns = 25"})
     figures = measure.free_figures(run_bench(deck, "tt", tmp_path / "run"))
@@ -442,10 +443,24 @@ def test_free_bench_on_a_dead_core_prints_no_swing(tmp_path):
 
 
 def test_quad_bench_on_a_dead_core_prints_failing_figures(tmp_path):
-    deck = dead_copy(ROOT / "benches" / "quad.sp", tmp_path, {
+    deck = deck_copy(ROOT / "benches" / "quad.sp", tmp_path, {
+        "IB vdd ib dc 100u": "IB vdd ib dc 0",
         "set pre_from_ns = 10": "set pre_from_ns = 5", "set pre_stop_ns = 15": "set pre_stop_ns = 8",
         "set inject_ns = 40": "set inject_ns = 20"})
     figures, proof = measure.quad_figures(run_bench(deck, "tt", tmp_path / "run"))
     assert figures["f0_pre_ghz"] == 0.0
     assert not proof.locked
     assert figures["phase_error_deg"] == 180.0 and figures["imbalance_db"] == 99.0
+
+
+def test_quad_bench_proves_a_real_lock(tmp_path):
+    """A copy with IBIAS 120 uA, for a swing over 0.3 V, injected 25 MHz above 4 f0.
+
+    The first hand sizing's lock window lies above 4 f0 (Predictor, Section
+    5.2), so the copy injects inside it.
+    """
+    deck = deck_copy(ROOT / "benches" / "quad.sp", tmp_path, {
+        "IB vdd ib dc 100u": "IB vdd ib dc 120u", "let fin4 = 4*f0": "let fin4 = 4*f0 + 25e6"})
+    figures, proof = measure.quad_figures(run_bench(deck, "tt", tmp_path / "run"))
+    assert proof.locked, proof.reason
+    assert figures["phase_error_deg"] < 0.5 and figures["imbalance_db"] < 0.05

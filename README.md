@@ -37,6 +37,12 @@ margin of both quadrature modes, the lock edges and ranges, and the
 phase-error budget of a sizing at each corner, or JSON with `--json` (see
 *Predictor*).
 
+The free and quad testbenches (`benches/free.sp`, `benches/quad.sp`) run in
+every `signoff run` at tt, ff and ss, and `python -m dapsize.measure` turns
+their records into figures. One bench runs alone with
+`signoff sim signoff/ilfd.toml free --corner tt` (see *Free and quad
+benches*).
+
 `dapsize spiral --w 4 --d 45 --nr 2` prints L, R, Q, Rp and self-resonance of
 a kit spiral at each corner (see *Spiral model, coupling and the tank
 spiral*).
@@ -56,16 +62,19 @@ spiral*).
     cells/NAME/       sizing.json and the rendered schematic NAME.spice of each cell
     dapsize/          the package: sizing files, netlists (Jinja2), layout generator,
                       spiral model and coupling, gm/ID and varactor tables, own
-                      extraction, the predictor (start-up, lock range, quadrature)
+                      extraction, the predictor (start-up, lock range, quadrature),
+                      the bench measurements
     dapsize/templates Jinja2 sources of the cell netlists
     tech/sg13g2/      laygo2 grids and templates of the kit's devices
     models/           spiral.lib, the SPICE model of the kit's spirals inductor2 and inductor3
-    benches/          ngspice decks
+    benches/          ngspice decks: the free and quad testbenches, the budget decks,
+                      and the sizing and review runs
     signoff/          ilfd.toml (configuration), ilfd.limits.toml (the locked
                       specification), pending (the open items)
     tests/            pytest
     doc/              First hand sizing, Simulation budget, Spiral model, coupling and
-                      the tank spiral, gm/ID tables, Predictor, the review table
+                      the tank spiral, gm/ID tables, Predictor, Free and quad
+                      benches, the review table
 
 The plan of the project is *dapsize — design plan*; its design review is
 *Design review of the dapsize plan*. The state of each review finding, with

@@ -13,6 +13,10 @@ resistance as well 5.0 s per ns. Both extractions are above the 1.35 s per ns
 that the bench budget allows. With wire resistance the drawn core does not
 oscillate in this deck, so that extraction gives no f0 or swing.
 
+The free and quad benches simulate 2,310 ns of the schematic in each
+`signoff run`. Their spec check takes 102 s on this machine and 355 s on two
+of its cores, and the whole `.ci/run` on two cores 12 min 5 s (Section 6).
+
 ## 2. Method
 
 `make budget` runs `signoff extract signoff/ilfd.toml qvco_core`, which
@@ -120,3 +124,43 @@ without the PCell cache and in 4.4 s with it, against the one minute that
 the first layout step allows (run A). KLayout measures the kit's PCells
 once, into `build/layout_work/pcell_geometry.json`. The figure is the
 generator's own, printed by `make gds`.
+
+## 6. Free and quad benches
+
+The free and quad benches (*Free and quad benches*) run on the schematic of
+`ilfd_core`, since it has no layout yet. Their simulated time is listed in
+the next table.
+
+| bench | runs | ns per run | ns in all |
+|---|---|---|---|
+| free | tt, ff, ss | 165 (one 75 ns ramp, three 30 ns starts) | 495 |
+| quad | tt, ff, ss | 55 (a 15 ns preamble, 40 ns injected) | 165 |
+| quad, Monte Carlo | 30 samples at tt | 55 | 1,650 |
+| all | | | 2,310 |
+
+`signoff run signoff/ilfd.toml` at commit 3a15756 on this 8-core machine
+took 103 s in all, 102 s of it in the spec check, with 714 s of user time.
+Its ngspice runs took 169 s for the free bench (0.34 s per ns) and 552 s
+for the 33 quad runs (0.30 s per ns), each run read from the times of its
+files in `build/signoff/ilfd/spec/`, eight runs at a time. The measurement
+(`dapsize.measure`) took 0.2 to 0.8 s a run. The speed target of the free
+and quad benches, 10 minutes of one `signoff run` on this machine, is met.
+
+`.ci/run` on a clean clone of commit 3a15756, with an empty HOME and
+`taskset -c 0,1` to stand for a 2-core machine, ended in 12 min 5 s
+(exit 0). Its parts are listed in the next table.
+
+| part | seconds |
+|---|---|
+| pytest | 234 |
+| signoff run, spec check (the free and quad benches) | 355 |
+| the rest: set-up, `make` targets with the gm/ID sweep (92.5 s), and signoff's drc, lvs and pex (printed as 59, 60 and 52 s) | 136 |
+
+This is within the specification's 60 minutes and the plan's design target
+of 45 minutes on 2 cores. The plan's bench budget (*dapsize — design plan*,
+Section 10) gives these benches 1,650 extracted ns (free 3 x 100, quad
+3 x 50, Monte Carlo 30 x 40). On the schematic they take 2,310 ns at about
+0.3 s per ns. On an extraction at the plan's 1.35 s per ns, 2,310 ns would
+cost 3,120 core-seconds against 2,230 for the plan's 1,650 ns, so the
+starts, the preamble and the injected run must be cut when the benches move
+to the extracted `ilfd_core` (step 9).
