@@ -285,14 +285,6 @@ def imbalance_db(vi: complex, vq: complex) -> float:
     return 20.0 * math.log10(abs(vi) / abs(vq))
 
 
-def worst_magnitude(values) -> float:
-    """The greatest magnitude among signed values."""
-    values = list(values)
-    if not values:
-        raise MeasureError("worst: no values")
-    return max(abs(x) for x in values)
-
-
 # ----------------------------------------------------------------------
 # Proof of lock
 # ----------------------------------------------------------------------
@@ -420,10 +412,10 @@ def free_figures(folder: Path) -> dict[str, float]:
                            "<= ramp_from < ramp_to < stop")
     figures: dict[str, float] = {}
     starts = {}
+    ramp = read_record(folder / "free_ramp.dat", VECTORS, stop)
     for tune, sequence in FREE_STARTS:
         name = FREE_RECORDS[(tune, sequence)]
-        record = read_record(folder / name, VECTORS, stop if tune == "v0" and sequence == "lag"
-                             else start)
+        record = ramp if name == "free_ramp.dat" else read_record(folder / name, VECTORS, start)
         starts[(tune, sequence)] = s = _start(record, start, window, str(folder / name))
         figures[f"{tune}_{sequence}_swing_v"] = s["swing_v"]
         figures[f"{tune}_{sequence}_settled"] = float(s["settled"])
@@ -435,7 +427,6 @@ def free_figures(folder: Path) -> dict[str, float]:
             figures[f"{tune}_{sequence}_swing_spread"] = s["swing_spread"]
 
     # ramp, recorded after the designed start at VTUNE 0
-    ramp = read_record(folder / "free_ramp.dat", VECTORS, stop)
     what = str(folder / "free_ramp.dat")
     t, vi, vq, vt = ramp.time, ramp["vi"], ramp["vq"], ramp["vt"]
     end = _start(ramp, stop, window, what)
@@ -522,8 +513,8 @@ def quad_figures(folder: Path, limits: Path = LIMITS) -> tuple[dict[str, float],
         figures["phase_error_signed_deg"] = phase_error_deg(z_i, z_q)
         figures["imbalance_signed_db"] = imbalance_db(z_i, z_q)
     if proof.locked:
-        figures["phase_error_deg"] = abs(phase_error_deg(z_i, z_q))
-        figures["imbalance_db"] = abs(imbalance_db(z_i, z_q))
+        figures["phase_error_deg"] = abs(figures["phase_error_signed_deg"])
+        figures["imbalance_db"] = abs(figures["imbalance_signed_db"])
     else:
         figures["phase_error_deg"] = UNLOCKED_PHASE_DEG
         figures["imbalance_db"] = UNLOCKED_IMBALANCE_DB

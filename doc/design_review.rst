@@ -74,10 +74,10 @@ below.
        lies outside the lock range and no bench may start from it. The
        transient run ``lock_fit`` measures its own f0 first. The quad bench
        measures f0 in a 15 ns free-running preamble of the same deck,
-       corner and Monte Carlo sample and injects at 4 times it; the
+       corner and Monte Carlo sample and injects at 4 times it. The
        measurement reads the preamble's record again and stops where the
        deck's f0 differs by more than 2e-4
-       (``test_quad_preamble_that_disagrees_with_the_deck_fails``; *Free and
+       (``test_quad_preamble_that_disagrees_with_the_deck_fails``, *Free and
        quad benches*, Section 3.1). The lock bench comes with step 7.
    * - DR-3
      - A dead or unlocked circuit reads as locked and in quadrature. A dead
@@ -301,9 +301,9 @@ are listed below.
      - Each figure is the magnitude taken after the signed error is formed.
        A negative case just past each limit is among the tests.
      - In part. The quad bench forms the signed error against the designed
-       -90 deg and takes the magnitude after: two sines 87 deg apart give
+       -90 deg and takes the magnitude after. Two sines 87 deg apart give
        3 deg, the reversed sequence reads 177 to 180 deg, and -2.05 and
-       +2.05 deg fail where -1.95 and +1.95 deg pass; the same holds at
+       +2.05 deg fail where -1.95 and +1.95 deg pass. The same holds at
        +-0.51 and +-0.49 dB for the imbalance (``tests/test_measure.py``).
        The lock rows come with step 7 and ``buffer_offset`` with Release 3.
 
@@ -349,9 +349,9 @@ findings and their state are listed below.
        0.99 failing and 1.01 passing, and a coupling lag theta as an input
        (``test_other_mode_against_run_a``,
        ``test_coupling_lag_favours_the_designed_mode``). The free bench
-       shows the loss at ff, VTUNE 1.2 V, where the predicted other-mode
-       margin is 1.33: neither start settles (*Free and quad benches*,
-       Section 4). The refit of the threshold comes with step 6, row
+       shows the loss at ff and VTUNE 1.2 V, where neither start settles
+       although the predicted other-mode margin there is 1.33 (*Free and
+       quad benches*, Section 4). The refit of the threshold comes with step 6, row
        ``scope:sizing:optimizer``.
    * - TR-3
      - The plan's benches added to 8,580 ns, 96.5 min on 2 cores, past the

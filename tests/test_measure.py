@@ -3,13 +3,16 @@
 # ----------------------------------------------------------------------
 
 import math
+import os
+import shutil
+import subprocess
 import tomllib
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from dapsize import measure
+from dapsize import gmid, measure
 from dapsize.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -94,15 +97,6 @@ def test_imbalance_is_i_over_q():
     t = uneven_time(10e-9)
     zi, zq = phasors(t, *sines(t, amp_i=2 * AMP))
     assert measure.imbalance_db(zi, zq) == pytest.approx(6.02, abs=0.01)
-
-
-def test_worst_of_unequal_values_in_both_orders():
-    assert measure.worst_magnitude([0.2, -0.7, 0.5]) == 0.7
-    assert measure.worst_magnitude([0.5, -0.7, 0.2][::-1]) == 0.7
-    assert measure.worst_magnitude([-0.3, 0.6]) == 0.6
-    assert measure.worst_magnitude([0.6, -0.3]) == 0.6
-    with pytest.raises(MeasureError):
-        measure.worst_magnitude([])
 
 
 def test_fundamental_amplitude_and_frequency_by_hand():
@@ -382,11 +376,8 @@ RUN_A_F0_TOL = 0.01
 
 
 def run_bench(deck: Path, corner: str, work: Path) -> Path:
-    """Run a bench deck as signoff does: kit corner, vdd, spiral parameters and cells first."""
-    import os
-    import shutil
-    import subprocess
-    from dapsize import gmid
+    """Run a bench deck with a header of the corner's MOS, MIM and resistor models, vdd, the
+    spiral parameters and the schematic of ilfd_core, the parts of signoff's header it needs."""
     row = next(c for c in LIMITS["corner"] if c["name"] == corner)
     models = gmid.kit_dir() / "libs.tech" / "ngspice" / "models"
     header = [f"* {deck.name} at {corner}",

@@ -42,7 +42,8 @@ The elements around the cell are listed in the next table.
 | VTUNE | constant, or a ramp from 0 to 1.2 V |
 
 A kick into both outputs starts the core in one quadrature sequence at about
-its full amplitude (0.26 V at tt, VTUNE 0, against a settled 0.20 V). A
+its full amplitude (0.26 V at tt, VTUNE 0, against a settled 0.20 V, run
+`quad_start_tt` of the review table). A
 voltage-only `.ic` is not used, because it leaves the tank currents at DC
 and selects neither sequence.
 
@@ -153,11 +154,13 @@ log names each failed test.
 
 The figures below come from `signoff run signoff/ilfd.toml` at commit
 3a15756 (runs in `build/signoff/ilfd/spec/`). The free bench's results are
-listed in the next table.
+listed in the next table. The f0 at 1.2 V of the ramp's end and of the static
+start agree to the digits shown at tt and ss.
 
 | figure | tt | ff | ss |
 |---|---|---|---|
 | f0 at VTUNE 0 / 0.6 / 1.2 V, GHz | 10.821 / 11.860 / 12.108 | 10.768 / 11.823 / 12.073 | 10.851 / 11.872 / 12.117 |
+| f0 of the designed static start at 1.2 V, GHz | 12.108 | 12.073 (not settled) | 12.117 |
 | KVCO at 0.6 V, MHz/V | 1125 | 1166 | 1094 |
 | cycles rising / falling on the ramp | 465 / 0 | 455 / 9 | 465 / 0 |
 | swing at VTUNE 0, designed / other start, V | 0.200 / 0.200 | 0.277 / 0.277 | 0.144 / 0.144 |
@@ -169,7 +172,8 @@ listed in the next table.
 
 `core_power` is met at all three corners and `startup_swing` is missed at
 all three. At ff and VTUNE 1.2 V neither start settles. I and Q alternate
-between about 12.01 and 12.23 GHz in 2 ns steps, and the phase error moves
+between about 12.01 and 12.23 GHz in 2 ns steps (read from the run's records
+in 2 ns windows), and the phase error moves
 by 55 deg (designed start) and 40 deg (other start) over the late window.
 This is the loss of quadrature that the review table's run `quad_start_ff`
 showed at 60 ns. At tt the other start at VTUNE 1.2 V returns to the
