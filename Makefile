@@ -81,7 +81,7 @@ build/netlist/.rendered: $(VENV)/.installed $(SIZING) $(TEMPLATES) dapsize/netli
 
 # Never re-size and never rewrite a committed file in the tests, because
 # signoff holds the committed netlists equal to the ones in build/netlist/.
-test: build/netlist/.rendered gds extract gmid varactor
+test: build/netlist/.rendered gds extract build/extracted/qvco_core.spice gmid varactor
 	$(PY) -m pytest -q
 	signoff run signoff/ilfd.toml
 
@@ -93,6 +93,10 @@ signoff: build/netlist/.rendered gds extract
 build/extracted/qvco_core.spice: build/gds/qvco_core.gds cells/qvco_core/qvco_core.spice signoff/ilfd.toml
 	signoff extract signoff/ilfd.toml qvco_core
 
+# signoff's extraction with every resistance shorted, for the budget's capacitance-only deck
+build/extracted/qvco_core.c.spice: build/extracted/qvco_core.spice dapsize/rfpath.py
+	$(PY) -m dapsize.rfpath --shorted $@ $<
+
 # own extraction, spirals as model devices
 build/extracted/tank_spiral.spice: build/gds/tank_spiral.gds cells/tank_spiral/tank_spiral.spice dapsize/extract.py dapsize/extract_spiral.tcl
 	$(PY) -m dapsize.extract tank_spiral
@@ -102,11 +106,11 @@ extract: build/extracted/tank_spiral.spice
 # Cost per simulated ns, schematic then extraction
 # Run the two decks one after the other, one ngspice thread each, so that
 # neither run loads the other's timing.
-budget: build/netlist/.rendered build/extracted/qvco_core.spice
+budget: build/netlist/.rendered build/extracted/qvco_core.spice build/extracted/qvco_core.c.spice
 	rm -rf build/budget && mkdir -p build/budget
 	{ cat $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit; \
 	  echo 'setcs sourcepath = ( $$sourcepath $(CURDIR) )'; } > build/budget/.spiceinit
-	for view in schematic extracted; do \
+	for view in schematic extracted shorted; do \
 	  start=$$(date +%s.%N); \
 	  ( cd build/budget && OMP_NUM_THREADS=1 ngspice -b $(CURDIR)/benches/budget_$$view.sp > $$view.log 2>&1 ) || \
 	    { echo "budget: ngspice failed on benches/budget_$$view.sp, see build/budget/$$view.log" >&2; exit 1; }; \

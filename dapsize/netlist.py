@@ -103,6 +103,7 @@ RENDER = {"qvco_core": render_qvco_core, "ilfd_core": render_ilfd_core, "tank_sp
 BENCHES = {
     "budget_schematic": ("budget.sp.j2", "schematic", "cells/qvco_core/qvco_core.spice"),
     "budget_extracted": ("budget.sp.j2", "extracted", "build/extracted/qvco_core.spice"),
+    "budget_shorted": ("budget.sp.j2", "capacitance-only", "build/extracted/qvco_core.c.spice"),
 }
 
 
