@@ -3,8 +3,10 @@
 *-----------------------------------------------------------------------
 * Characterisation outside CI. form = 1 is the cell's series match, C1 then L5
 * into node A, and form = 2 the L-section, L5 shunt at RFIN and C1 in series
-* into node A. The driver lock_fit.py sets the form and f_in of single runs:
+* into node A. The driver lock_fit.py sets the form and f_in of single runs,
+* and can set VTUNE and the source amplitude (default 0.6325 V, 0 dBm):
 *   ngspice -D lock_form=2 -D lock_fin=47.5e9 -b lock_fit_tt.spice
+*   ngspice -D lock_form=1 -D lock_vtune=0 -D lock_vrf=0.2 -b lock_fit_ss.spice
 .include ../../cells/ilfd_core/ilfd_core.spice
 .include ../../models/spiral.lib
 
@@ -88,6 +90,15 @@ if $?lock_tmax
 else
   set tmax = 0.5p
 end
+* source amplitude and VTUNE
+if $?lock_vrf
+  set drive = $lock_vrf
+else
+  set drive = 0.6325
+end
+if $?lock_vtune
+  alterparam vtune = $lock_vtune
+end
 
 foreach fm $forms
   if $fm = 1
@@ -101,7 +112,7 @@ foreach fm $forms
     set fin = $lock_fin
   else
 *   --- operating point, no oscillation --------------------------------
-    alterparam vrf = 0.6325
+    alterparam vrf = $drive
     reset
     op
     let itail = @n.x1.xcore.xm9.nsg13_lv_nmos[ids]*1e3
@@ -161,7 +172,7 @@ foreach fm $forms
 
 * --- injected transient ----------------------------------------------
 * windows W1, W2 of nw output cycles each, ending at tstop
-  alterparam vrf = 0.6325
+  alterparam vrf = $drive
   alterparam fin = $fin
   reset
   save ip im qp qm v.x1.vpa#branch @n.x1.xcore.xm9.nsg13_lv_nmos[ids]

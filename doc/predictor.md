@@ -248,7 +248,12 @@ frequencies as offsets from 4 f0, and the predicted edges.
 | series | 160 ns | 47.465 GHz | +3.9 (0.0) MHz | +50.8 (+54.7) MHz | 46.9 to 54.7 MHz | 53.6 MHz, edges -26.7 and +26.9 MHz |
 | L-section | 160 ns | 47.464 GHz | +43.0 (+39.1) MHz | +78.1 (+82.0) MHz | 35.1 to 42.9 MHz | 149 MHz |
 
-The figures are held in `tests/cases/lock_fit_tt.json`. The predicted range
+The figures are held in `tests/cases/lock_fit_tt.json`. The series form's
+figures stand when a locked run must also hold at least half of the
+free-running swing over its last window, because `python3
+../../../benches/sizing/lock_fit.py --forms 1 --steps 10` run again with that
+condition refused no run (least swing 0.245 V against 0.138 V required) and
+placed both edges at the same offsets from 4 f0. The predicted range
 of the series form lies inside the run's bracket (test
 `test_lock_range_of_the_series_form_against_the_transient`, 25 %). Two
 cases miss and stay listed as open items:
