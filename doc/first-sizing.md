@@ -1,26 +1,37 @@
 # First hand sizing
 
 This document records the first hand sizing of `ilfd_core` and `qvco_core`. It
-was made before the predictor of *dapsize — design plan*, Section 3, exists.
+was made before the predictor of *dapsize — design plan*, Section 3, existed.
 Each number names the formula or the run that made it. The runs are committed
-decks under `benches/sizing/`, started with the commands of Section 9. All
-figures are a first cut. The spiral model is a stated model and not a field
-solution, and the transistor figures come from schematic simulation only.
+decks under `benches/sizing/`, started with the commands of Section 9, except
+the scratch runs named in Section 8, finding 2. All figures are a first cut.
+The spiral model is a stated model and not a field solution, and the
+transistor figures come from schematic simulation only.
+
+The figures of runs S, A and F were taken on the spiral model as it stood
+before commit 122d334, which added a fringe term to the oxide C, and the same
+decks give them at commit ef13ce7. On the present model the frequencies,
+swings and margins of these decks come out lower. Run F gives f0 = 11.862 GHz
+instead of 11.931 GHz at tt and VTUNE 0.6 V, run A gives start-up margins
+0.02 to 0.03 lower, and run S gives the spiral figures of *Spiral model,
+coupling and the tank spiral*, Section 2.3.
 
 ## 1. Summary
 
-The first cut meets the tuning band at tt, the tuning span at every corner and
-the power limit at every corner. Quadrature holds at tt and ss.
+In run F the first cut meets the tuning band at tt, the tuning span at every
+corner and the power limit at every corner, and quadrature holds at tt and
+ss.
 
-Two rows are not met. The start-up gm margin at ss is 1.12 to 1.16, and
-*dapsize — design plan* asks for >= 2. The free-running swing is 0.16 to
-0.30 V, and the startup_swing row asks for >= 0.3 V. Quadrature is also lost
-at ff for VTUNE >= 0.6 V.
+Two rows are not met. The start-up gm margin at ss is 1.12 to 1.36 over
+VTUNE in run A and 1.11 by hand at 10.9 GHz (Section 4.3), against the >= 2
+that *dapsize — design plan* asks for. The free-running swing of run F is
+0.16 to 0.30 V at the points in quadrature, and the startup_swing row asks
+for >= 0.3 V. Quadrature is also lost at ff for VTUNE >= 0.6 V (run F).
 
 All three shortfalls come from the tank. An `inductor2` whose 30 um frame fits
 the 126 um pitch of the 2 x 2 grid has an Rp of only about 210 ohm at
-11.25 GHz (Q 7.2). No core sizing within 3.66 mW makes up for that. Section 8
-gives the numbers and the options. They need a decision in
+11.25 GHz (Q 7.2, run S). No core sizing within 3.66 mW makes up for that.
+Section 8 gives the numbers and the options. They need a decision in
 *dapsize — design plan*, not a sizing change.
 
 ## 2. Tank spiral
@@ -55,9 +66,9 @@ following consequences:
 ### 2.3 Candidates and choice
 
 The candidates are listed in the table below. All were drawn and lie on the
-5 nm grid. L and R come from `dapsize/firstcut.py` at 11.25 GHz and tt, and
-Rp = (wL)^2/R + R. The column ss_Rp is taken at 10.9 GHz with the ss
-`spiral_rsh`.
+5 nm grid (run G). L and R come from run P (`dapsize/firstcut.py`) at
+11.25 GHz and tt, and Rp = (wL)^2/R + R. The column ss_Rp is taken at
+10.9 GHz with the ss `spiral_rsh`.
 
 | w um | s um | d um | nr_r | frame um (drawn) | L pH (leads incl.) | R_ac ohm | Q | Rp ohm | ss_Rp ohm |
 |---|---|---|---|---|---|---|---|---|---|
@@ -65,8 +76,8 @@ Rp = (wL)^2/R + R. The column ss_Rp is taken at 10.9 GHz with the ss
 | 4.2 | 2.1 | 44 | 2 | 125.04 | 387.4 | 3.73 | 7.33 | 204.5 | 168.5 |
 | 3.5 | 2.1 | 47 | 2 | 125.24 | 423.6 | 7.60 | 3.94 | 125.6 | 110.0 |
 | 3 | 2.1 | 49 | 2 | 125.24 | 450.1 | 8.16 | 3.90 | 132.3 | 115.2 |
-| 6 | 2.1 | 54 | 1 | 126.02 | 141.4 | 1.02 | 9.75 | 98.5 | 77.3 |
-| 8 | 2.1 | 50 | 1 | 126.02 | 126.6 | 0.76 | 11.85 | 106.8 | 83.7 |
+| 6 | 2.1 | 54 | 1 | 126.02 (too big) | 141.4 | 1.02 | 9.75 | 98.5 | 77.3 |
+| 8 | 2.1 | 50 | 1 | 126.02 (too big) | 126.6 | 0.76 | 11.85 | 106.8 | 83.7 |
 | 6 | 2.1 | 60 | 2 | 148.24 (too big) | 522.6 | 2.88 | 12.81 | 476.1 | 381.9 |
 | 6 | 3 | 70 | 2 | 160.04 (too big) | 615.5 | 3.18 | 13.69 | 598.6 | 478.9 |
 
@@ -113,19 +124,20 @@ Microelectronic Inductors*, Sec. II. This gives L_leads = 21.3 pH, which is
 are included in `models/spiral.lib`, pin to pin.
 
 The route from the spiral pin to the core drains is assumed to be 60 um long.
-The pin sits on the frame edge, half a pitch (62.6 um) from the horizontal
-mirror axis, and the core row is centred on that axis. The route is
+The pin sits on the frame edge, half the 125.24 um frame (62.6 um) from the
+horizontal mirror axis, and the core row is centred on that axis. The route is
 TopMetal2, 6 um wide, over a Metal1 ground 9.77 um below. As a microstrip
 (*Equations for Microstrip Circuit Design*, Sec. 2) it has L' = 0.516 pH/um,
 which gives L_route = 31.0 pH. Leaving the route out puts the band 3.8 % high.
 VDD is taken as an AC ground at the p pin of each spiral, because it is a wide
 strap with local decoupling, and it is counted as 0 pH.
 
-The tank inductance is therefore L = 377.5 + 21.3 + 31.0 = 429.7 pH. Note that
-the route is in no simulated netlist, because the schematic has no route and
-Magic extracts no inductance. Every simulation here therefore runs about 3.8 %
-above the silicon. The tuning range of Section 3 is sized to cover the tt band
-both with and without the route.
+The tank inductance is therefore L = 377.5 + 21.3 + 31.0 = 429.8 pH as
+rounded here. Run P sums the unrounded parts to 429.7 pH, which is the value
+used in Section 3.1. Note that the route is in no simulated netlist, because
+the schematic has no route and Magic extracts no inductance. Every simulation
+here therefore runs about 3.8 % above the silicon. The tuning range of
+Section 3 is sized to cover the tt band both with and without the route.
 
 The series resistance, pin to pin, is Rsh x squares x a first skin-effect
 factor at 11.25 GHz, plus the vias. The skin factor is a stated model. The
@@ -178,7 +190,7 @@ both, and Q is 7.219 against 7.219.
 The estimates `lEstim` and `rEstim` of the kit PCell are fixed values for its
 default geometry only (w=2u s=2.1u d=15.48u nr_r=1), and the PCell computes
 nothing for other geometries. The model is compared with them at that
-geometry in the table below.
+geometry in the table below (run P).
 
 | quantity | PCell | model |
 |---|---|---|
@@ -216,8 +228,8 @@ table below.
 | part | VTUNE 0 | VTUNE 0.6 | VTUNE 1.2 | source |
 |---|---|---|---|---|
 | varactor (sg13_lv_pmos 28u/0.5u, 14 f) | 162.7 | 68.2 | 50.4 fF | run V, small signal at 11.25 GHz |
-| core devices at the drain (M1 drain, M2 gate, M5 drain, M8 gate, Miller and quadrature shares) | 284.8 | 289.7 | 290.7 fF | run A: Im(Y) of qvco_core at IP in the Q-lagging mode, less the varactor |
-| fixed cap_cmim 6.1 x 6.1 um | 56.8 | 56.8 | 56.8 fF | 1.5 fF/um2 area + 40 aF/um edge (kit cap_typ; +-10 % at wcs/bcs) |
+| core devices at the drain (M1 drain, M2 gate, M5 drain, M8 gate, Miller and quadrature shares) | 284.8 | 289.7 | 290.7 fF | Im(Y) of qvco_core at IP in the Q-lagging mode, less the varactor (run A) |
+| fixed cap_cmim 6.1 x 6.1 um | 56.8 | 56.8 | 56.8 fF | 1.5 fF/um2 of area and 40 aF/um of edge (kit cap_typ, +-10 % at wcs and bcs) |
 | spiral oxide at the output end | 2.9 | 2.9 | 2.9 fF | run P |
 | next-stage load (bench) | 20 | 20 | 20 fF | *dapsize — design plan*, Section 1 |
 | total | 527 | 438 | 421 fF | |
@@ -304,7 +316,8 @@ With Rp(ss, 11.25 GHz) = 180.8 ohm (run S), the margin at ss is
 
 margin(ss) = 7.35 / (5.53 + 0.52 + 0.26) = 1.16.
 
-At 10.9 GHz (VTUNE 0) the spiral Rp is 171.5 ohm and the margin is 1.11.
+At 10.9 GHz (VTUNE 0) the spiral Rp is 171.5 ohm (run P) and the margin is
+1.11.
 
 The small-signal admittance of run A gives the margins of the Q-lagging mode
 in the table below. Im Y = 0 gives f_osc, which is shown in brackets, and the
@@ -316,14 +329,19 @@ margin is defined as in Section 4.1.
 | ff | 1.40 (10.84) | 1.64 (11.96) | 1.69 (12.20) |
 | ss | 1.12 (10.92) | 1.31 (11.98) | 1.36 (12.22) |
 
-The small-signal f_osc is within 0.4 % of the transient f0 of run F.
+At the seven points where run F stays in quadrature, the small-signal f_osc
+is 0.05 to 0.42 % above the transient f0 of run F. At ff and VTUNE 0.6 and
+1.2 V, where run F is out of quadrature, it is 0.77 % above.
 
 A margin of 2 at ss would need gm_core >= 12.6 mS at 0.455 mA, which is
-gm/ID = 28. This is at or beyond the weak-inversion limit of `sg13_lv_nmos`
-at l = 0.13 um, which is 28.8 S/A at I_D = 3 nA/um in a scan. More core width
-also runs into the C budget, because 1 um of core width with its coupling
-share adds about 2.9 fF at the node. The margin is therefore not reachable
-with this tank (Section 8, finding 1).
+gm/ID = 28. This is close to the weak-inversion limit of `sg13_lv_nmos` at
+l = 0.13 um. At the core's bias (VSB 0.61 V, VDS 0.59 V) the gm/ID tables
+and their lookups (*gm/ID tables*, Sections 1 and 2) give that limit as
+31.5 S/A at ss and 28.7 S/A at tt. At ss, gm/ID = 28 needs 0.53 uA/um, that
+is about 850 um of core width at 0.455 mA. More core width also runs into
+the C budget, because 1 um of core width with its coupling share adds about
+2.9 fF at the node. The margin is therefore not reachable with this tank
+(Section 8, finding 1).
 
 ## 5. Tail current and power
 
@@ -361,7 +379,7 @@ are listed in the table below.
 | element | device | value |
 |---|---|---|
 | L5 | `inductor2` w=2u s=2.1u d=15.48u nr_r=1 (the PCell default), frame 79.50 um, on grid (run G) | model L 50.1 pH (run S), X = 14.18 ohm at 45 GHz |
-| C1 (a DC block) | cap_cmim 17.35 x 17.35 um | X_C1 = 14.18 - 6.39 = 7.80 ohm, so C1 = 453 fF |
+| C1 (a DC block) | cap_cmim 17.35 x 17.35 um | X_C1 = 14.18 - 6.39 = 7.79 ohm, so C1 = 454 fF |
 
 With 0 dBm available (0.632 V open-circuit amplitude behind 50 ohm) at tt,
 run A gives Z_in = 3.95 + j0.01 ohm and |Gamma| = 0.85. The current into
@@ -409,10 +427,10 @@ The netlists were re-rendered with `netlist.write_all()`.
 The first cut leaves the following findings.
 
 1. The tank is too lossy for the rows. A 126 um frame allows `inductor2` only
-   about Rp = 209 ohm at tt (181 ohm at ss) at 11.25 GHz. The current-limited
-   swing is (4/pi) (I_tail/2) Rp / (1 + m). At I_tail = 2.79 mA and m = 0.5
-   this is 0.25 V at Rp = 209 ohm. Run F agrees, with the free-running swing
-   listed in the table below.
+   about Rp = 209 ohm at tt (181 ohm at ss) at 11.25 GHz (run P). The
+   current-limited swing is (4/pi) (I_tail/2) Rp / (1 + m). At
+   I_tail = 2.79 mA and m = 0.5 this is 0.25 V at Rp = 209 ohm. Run F agrees,
+   with the free-running swing listed in the table below.
 
    | corner | VTUNE 0 | 0.6 | 1.2 V |
    |---|---|---|---|
@@ -421,7 +439,8 @@ The first cut leaves the following findings.
 
    The startup_swing row fails at tt for VTUNE 0 and 0.6, at ff for VTUNE 0
    (0.283 V) and at every ss point. At ff the points at 0.6 and 1.2 V are out
-   of quadrature. The gm margin at ss is 1.16 against 2. About 1.9 x the Rp at
+   of quadrature. The gm margin at ss is 1.16 by hand at 11.25 GHz
+   (Section 4.3) and 1.12 to 1.36 in run A, against 2. About 1.9 x the Rp at
    ss would be needed, that is >= 346 ohm for a margin of 2 with the present
    gm. Each of the options below is a decision for
    *dapsize — design plan*.
@@ -449,18 +468,22 @@ The first cut leaves the following findings.
    gives, for each run, the margin of the wrong mode, which is the Q-leading
    one, and the result. The margins are given for VTUNE 0 / 0.6 / 1.2 V.
 
-   | run | wrong-mode margin (run A) | result (run F or a 60 ns phase check) |
+   | run | wrong-mode margin (run A at m = 0.5) | result (run F at m = 0.5) |
    |---|---|---|
    | tt, m = 0.5 | 0.97 / 1.12 / 1.15 | stable at 270 deg |
    | ss, m = 0.5 | 0.89 / 1.02 / 1.05 | stable at 270 deg |
-   | ff, m = 0.5 | 1.12 / 1.29 / 1.33 | stable at VTUNE 0; phase wanders at 0.6 and 1.2 V (276 and 187 deg in the window) |
-   | tt, m = 0.4 | 1.28 (0.6 V), 1.32 (1.2 V)* | stable at 0.6 V; wobbles +-3 deg at 1.2 V |
+   | ff, m = 0.5 | 1.12 / 1.29 / 1.33 | stable at VTUNE 0, and the phase wanders at 0.6 and 1.2 V (276 and 187 deg in the window) |
+   | tt, m = 0.4 | 1.28 (0.6 V), 1.32 (1.2 V)* | stable at 0.6 V, and wobbles by +-3 deg at 1.2 V |
    | tt, m = 0.3 | not computed | wanders at VTUNE >= 0.6 V |
    | ff, m = 0.75 | 0.94 / 1.07 / 1.10* | stable, but swing drops to 0.12 to 0.29 V and ss VTUNE 0 does not start in 30 ns |
 
-   \* Scratch runs of the same decks with the coupling width changed, made
-   before the 20 fF load was added to run A. Their margins read about 0.04
-   high.
+   The rows at m = 0.5 are runs A and F as committed. The rows at m = 0.4,
+   0.3 and 0.75 are scratch runs of the decks of runs A and F, and of a 60 ns
+   phase check, with the coupling width changed. No deck of these scratch
+   runs is committed, so their figures cannot be repeated from Section 9.
+
+   \* These scratch margins were taken before the 20 fF load was added to
+   run A, and they read about 0.04 high.
 
    Quadrature held where the small-signal margin of the wrong mode was below
    about 1.25. This empirical rule conflicts with a margin of >= 2 for the
@@ -478,8 +501,9 @@ The first cut leaves the following findings.
    Unless the benches and the extraction carry it, the band checks judge a
    circuit 3.8 % faster than the silicon. The project's own extraction must
    therefore add it. Case 1 of the second review in
-   *Design review of the dapsize plan* raises the same point, and its run in
-   the project's review table gives 3.55 %.
+   *Design review of the dapsize plan* raises the same point. Its run
+   `route_l_tt` (*Review table of dapsize*, row SR-1) gives -3.55 % on the
+   spiral model before commit 122d334 and -3.47 % on the present model.
 
 ## 9. Runs and commands
 
@@ -495,13 +519,13 @@ commands are listed in the table below.
 
 | run | deck / script | command (in build/sizing/run unless said) |
 |---|---|---|
-| G | benches/sizing/spiral_grid.py | `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -rd cases="4u 2.1u 45u 2;2u 2.1u 15.48u 1" -r ../../../benches/sizing/spiral_grid.py` (candidate table: the nine sets of `CANDIDATES` in dapsize/firstcut.py; the cases of *dapsize — design plan* likewise) |
-| P | dapsize/firstcut.py | from the checkout root: `.venv/bin/python -m dapsize.firstcut` |
+| G | benches/sizing/spiral_grid.py | `KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -rd cases="4u 2.1u 45u 2;2u 2.1u 15.48u 1" -r ../../../benches/sizing/spiral_grid.py` (the candidate table with the nine sets of `CANDIDATES` in dapsize/firstcut.py, and the cases of *dapsize — design plan* in the same way) |
+| P | dapsize/firstcut.py | `.venv/bin/python -m dapsize.firstcut`, from the checkout root |
 | S | benches/sizing/spiral_ac.spice | `PDK=ihp-sg13g2 ngspice -b ../../../benches/sizing/spiral_ac.spice` |
 | N | spiral_ac.spice without the param line | `sed -e '/^\.param spiral_rsh/d' -e 's#\.\./\.\./models#../../../models#' ../../../benches/sizing/spiral_ac.spice > noparam.spice && ngspice -b noparam.spice` (exit 1, `Undefined parameter [spiral_rsh]`) |
 | V | benches/sizing/varactor_cv_{tt,ff,ss}.spice | `PDK=ihp-sg13g2 ngspice -b ../../../benches/sizing/varactor_cv_tt.spice` (and ff, ss) |
 | A | benches/sizing/core_ac_{tt,ff,ss}.spice (body core_ac.cir) | `PDK=ihp-sg13g2 ngspice -b ../../../benches/sizing/core_ac_tt.spice` (and ff, ss) |
-| F | benches/sizing/free_tran_{tt,ff,ss}.spice (body free_tran.cir) | `PDK=ihp-sg13g2 ngspice -b ../../../benches/sizing/free_tran_tt.spice` (and ff, ss; about 22 s each) |
+| F | benches/sizing/free_tran_{tt,ff,ss}.spice (body free_tran.cir) | `PDK=ihp-sg13g2 ngspice -b ../../../benches/sizing/free_tran_tt.spice` (and ff and ss, about 22 s each) |
 
 The decks include the rendered `cells/ilfd_core/ilfd_core.spice` and
 `models/spiral.lib` by relative path, and the kit models through the
