@@ -10,8 +10,9 @@ Review table of dapsize
 ========
 
 This table holds every finding of *Design review of the dapsize plan* (its
-first round, DR-1 to DR-12, and its second round, TR-1 to TR-5) and the five
-cases of the second review of the plan. Each row gives the failing case, its
+first round, DR-1 to DR-12, and its second round, TR-1 to TR-5), the five
+cases of the second review of the plan, and the three findings of the review
+of the drawn core and the lock judgement (RR-1 to RR-3). Each row gives the failing case, its
 severity, the fix or the reason for none, and the test or run that covers it.
 A finding that is not covered yet stands in the open items
 (``signoff/pending``) under the row named here. Steps are those of the order
@@ -394,3 +395,61 @@ findings and their state are listed below.
      - Not built yet. The field check comes with step 5 and the margins
        with step 6, rows ``scope:model:spiral_field``,
        ``ilfd:spec:lock_low_edge`` and ``ilfd:spec:lock_high_edge``.
+
+5. Drawn core and lock judgement (RR-1 to RR-3)
+===============================================
+
+A probe of signoff's rc extraction of the drawn core, and of the transient
+lock runs of the first hand sizing, found the three cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 27 8 29 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - RR-1
+     - The drawn core reaches its devices through single via cuts, 30 to
+       124 ohm from each output port to its terminals, an equivalent
+       parallel loss of 63 to 82 ohm per output against the tank's 189 to
+       232 ohm, and on signoff's rc extraction it does not oscillate.
+     - high
+     - Each output runs on a TopMetal1 bus, reached through via arrays in
+       groups of four cuts, wide straps and stacks. M2 stands upside down so
+       that the cross-coupled pair needs no strap across the row, and node
+       A's strap runs on Metal2 to Metal4. The RF-path budget (loss at least
+       10 times the tank's Rp) is measured by ``python -m dapsize.rfpath``
+       on the rc extraction.
+     - In part. The least ratio is 11.2 at tt (run R1 of *RF paths of the
+       drawn core*, Section 4), held in every test session by
+       ``test_drawn_core_meets_the_rf_path_budget``. On the rc extraction the
+       core oscillates at 10.400 GHz with 0.114 V, but 26 % below the
+       capacitance-only swing of 0.154 V, not within 10 % (*Simulation
+       budget*, run D), row ``ilfd:spec:startup_swing``.
+   * - RR-2
+     - 0 dBm through the first sizing's series match quenches the core at
+       ss, VTUNE 0 V. The free-running swing of 0.144 V falls to 4 uV at 4
+       f0, and it holds at -10 dBm.
+     - high
+     - None in this step. The swing under the 0 dBm drive, not the
+       free-running swing, must carry the lock and start-up rows, and the
+       re-sizing of step 6 must hold it at every corner and VTUNE end.
+     - The case is kept as ``tests/cases/lock_fit_ss_quench.json`` (run
+       ``lock_fit`` over ``benches/sizing/lock_fit_ss.spice``), row
+       ``tests:miss:lock_fit_quench``.
+   * - RR-3
+     - ``lock_fit`` calls a run locked on its frequency and phase alone. Four
+       runs of the quenched core at ss passed with a swing under 10 uV.
+     - high
+     - A run is locked only when its last window also holds at least half
+       of the free-running swing. A missing figure is an error naming the
+       deck.
+     - ``tests/test_lock_fit.py``: the quenched case is refused, a locked
+       run at full swing is accepted, 0.499 and 0.501 of the free-running
+       swing fall on either side, and a missing swing fails. The series
+       form's tt edges of *Predictor*, Section 5.2, stand under the
+       condition (``lock_fit.py --forms 1 --steps 10``, no run refused).
+

@@ -29,8 +29,14 @@ in `build/gmid/`, under two minutes), `make varactor` (C, G and Q at 11.25 GHz
 of the tank varactor against VTUNE, per corner and L, in `build/varactor/`,
 about 1 s), `make predict` (the predicted figures of the committed sizing at
 each corner), `make plots` (`doc/gmid.png` and `doc/spiral.png`),
-`make table`, and `make budget` (the cost per simulated ns of the extracted
-core, a few minutes; see *Simulation budget*).
+`make table`, and `make budget` (the cost per simulated ns and the f0 and
+swing of the schematic, of signoff's rc extraction and of that extraction with
+every resistance shorted, about ten minutes; see *Simulation budget*).
+
+`python -m dapsize.rfpath` reads signoff's rc extraction of `qvco_core`
+(`build/extracted/qvco_core.spice`) and prints the resistance from each output
+port to each device terminal and each output's equivalent parallel loss
+against the tank's Rp (see *RF paths of the drawn core*).
 
 `dapsize predict` prints f0 over VTUNE, KVCO, power, swing, the start-up
 margin of both quadrature modes, the lock edges and ranges, and the
@@ -74,7 +80,7 @@ spiral*).
     tests/            pytest
     doc/              First hand sizing, Simulation budget, Spiral model, coupling and
                       the tank spiral, gm/ID tables, Predictor, Free and quad
-                      benches, the review table
+                      benches, RF paths of the drawn core, the review table
 
 The plan of the project is *dapsize — design plan*; its design review is
 *Design review of the dapsize plan*. The state of each review finding, with

@@ -7,11 +7,14 @@ bench budget in extracted nanoseconds, and this cost turns it into time.
 
 ## 1. Summary
 
-The schematic costs 0.24 to 0.33 s per simulated ns. Signoff's extraction
-with wiring capacitance alone costs 4.5 to 5.3 s per ns, and with wire
-resistance as well 5.0 s per ns. Both extractions are above the 1.35 s per ns
-that the bench budget allows. With wire resistance the drawn core does not
-oscillate in this deck, so that extraction gives no f0 or swing.
+The schematic costs 0.24 to 0.33 s per simulated ns. Signoff's extraction of
+the core as first drawn cost 4.5 to 5.3 s per ns with wiring capacitance
+alone and 5.0 s per ns with wire resistance as well, and with wire resistance
+it did not oscillate. The core as redrawn for its RF paths (*RF paths of the
+drawn core*) oscillates on signoff's rc extraction, at 10.400 GHz and 0.114 V
+against the schematic's 11.863 GHz and 0.275 V, and costs 11.0 s per ns, or
+3.7 s per ns with every resistance shorted (run D). All extractions are above
+the 1.35 s per ns that the bench budget allows.
 
 The free and quad benches simulate 2,310 ns of the schematic in each
 `signoff run`. Their spec check takes 102 s on this machine and 355 s on two
@@ -28,7 +31,11 @@ thread, in `build/budget/`:
 - `benches/budget_schematic.sp` holds qvco_core from `cells/qvco_core/qvco_core.spice`;
 - `benches/budget_extracted.sp` holds qvco_core from `build/extracted/qvco_core.spice`.
 
-Everything else in the two decks is the same:
+From run D on, a third deck, `benches/budget_shorted.sp`, holds qvco_core
+from `build/extracted/qvco_core.c.spice`, the rc extraction with every
+resistance shorted (`python -m dapsize.rfpath --shorted`), so that each net
+is one node with its wiring capacitance. Everything else in the decks is the
+same:
 
 - the four tank spirals (`inductor2` of `models/spiral.lib`, cox=1) and the
   four `cap_cmim` of `cells/ilfd_core/sizing.json`;
@@ -62,6 +69,9 @@ from that of commit 696850a in no shape (a layer-by-layer XOR in KLayout).
 | B | 696850a | extracted | c | 331 | 134.7 | 135.4 | 4.5 | 11.003 | 0.214 / 0.213 |
 | C | 34478b5 | schematic | | 20 | 7.31 | 7.48 | 0.24 | 11.933 | 0.285 / 0.285 |
 | C | 34478b5 | extracted | rc | 331 | 150.5 | 151.5 | 5.0 | none | -0.0009 / -0.0012 |
+| D | this change | schematic | | 20 | 8.99 | 9.22 | 0.31 | 11.863 | 0.275 / 0.275 |
+| D | this change | extracted | rc | 331 | 329.3 | 330.6 | 11.0 | 10.400 | 0.114 / 0.114 |
+| D | this change | capacitance-only | rc, shorted | 331 | 108.6 | 110.4 | 3.7 | 10.412 | 0.154 / 0.155 |
 
 Note that the cost moves by about 30 % with the load of the machine. Three
 earlier runs of the run A decks while other work shared the machine gave 7.0
@@ -83,15 +93,33 @@ first hand sizing has its largest start-up margin (1.42, run A of *First hand
 sizing*). The port pads of the generator reach the core through stacks of
 single via cuts (one TopVia1 and one Via4 under each TopMetal1 pad). How much
 of the loss those stacks carry, and how much the drain and gate paths carry,
-is not yet separated. This stands as an open item in the `ilfd:spec:startup_swing` row.
+was later separated by `python -m dapsize.rfpath`. The output ports reached
+their terminals through 30 to 124 ohm, an equivalent parallel loss of 63 to 82
+ohm per output against the tank's 189 to 232 ohm (*RF paths of the drawn
+core*, Section 4).
+
+Run D is `make budget` on the core as redrawn for its RF paths, at this
+change, on an 8-core machine with no other simulation running. On the rc
+extraction the core starts, and its swing settles by 25 ns at 0.114 V, 26 %
+below the capacitance-only extraction's 0.154 V. The repair aimed at 10 %, and
+the shortfall stands in the `ilfd:spec:startup_swing` open item. The redrawn core
+carries 91.8 to 96.9 fF of wiring at each output and 19.1 fF between the two
+outputs of a VCO, against 46.4 to 48.4 and 5.6 fF as first drawn, so its
+capacitance-only f0 is 10.412 GHz against the first drawing's 10.957 GHz (*RF
+paths of the drawn core*, Section 6).
 
 The extraction costs about 16 to 21 times the schematic. Magic writes each
 finger as a device of its own, 331 device lines against 20. *Design review
 of the dapsize plan*, DR-10, saw 4.4 times from splitting fingers alone on
 its rough core, so the fingers are the likely bulk of the cost, but that
-share was not measured apart here. The 1432 resistors add about 12 % to the
-cost of the capacitance-only extraction (run C against run B), about the
-spread that the machine's load alone gives.
+share was not measured apart here. The 1432 resistors of the first drawing
+added about 12 % to the cost of the capacitance-only extraction (run C against
+run B), about the spread that the machine's load alone gives. The via arrays
+of the redrawn core add shapes, not devices (331 device lines as before), but
+Magic splits each array group and strap into nodes of its own, so the rc
+extraction holds 3261 resistors, and it costs 3.0 times its own
+capacitance-only form (run D). The capacitance-only form of run D costs 3.7 s
+per ns against run B's 4.5 s, within the spread of the machine's load.
 
 ## 4. Bench budget
 
@@ -104,12 +132,14 @@ The table below gives the time of those 4,150 ns at the measured costs.
 
 | cost per ns | one core | two cores |
 |---|---|---|
+| 11.0 s (signoff's rc extraction of the redrawn core, run D) | 12.7 h | 6.3 h |
 | 5.0 s (signoff's extraction with wire resistance, run C) | 5.8 h | 2.9 h |
 | 4.5 s (signoff's extraction, capacitance only, run B) | 5.2 h | 2.6 h |
 | 1.35 s (the plan's limit) | 93 min | 47 min |
 | 0.24 s (the schematic, run C) | 17 min | 8 min |
 
-Signoff's extraction does not fit, by a factor of 3.3 to 3.7. The project's own
+Signoff's extraction does not fit, by a factor of 3.3 to 3.7 as first drawn
+and of 8.1 with the resistance of the redrawn core. The project's own
 extraction (`make extract`, *dapsize — design plan*, Sections 5.4 and 10)
 merges parallel fingers into one device with `ng` where LVS allows. It must
 bring the cost below 1.35 s per ns, and its cost is measured again when it

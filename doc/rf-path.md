@@ -1,0 +1,227 @@
+# RF paths of the drawn core
+
+This document describes how the layout generator draws the RF paths of
+`qvco_core` for resistance, how `python -m dapsize.rfpath` measures them on
+signoff's rc extraction, and the results on the first hand sizing. It follows
+*dapsize — design plan*, Section 5.1 (the RF-path budget).
+
+## 1. Summary
+
+The first drawn core reached its devices through single via cuts, 30 to
+124 ohm from each output to its terminals, and on signoff's rc extraction it
+did not oscillate. The generator now draws each output as a TopMetal1 bus
+with via arrays and wide straps to every terminal. The worst DC resistance
+from an output port to a device terminal falls from 124 to 8.7 ohm, and the
+layout's equivalent parallel loss at each output rises from 63 to 81 ohm to
+2.1 to 3.6 kohm, at least 11.2 times the tank's Rp at tt (the budget asks
+10).
+
+On signoff's rc extraction the core now oscillates at tt and VTUNE 0.6 V, at
+10.400 GHz with a peak differential swing of 0.114 V. With every resistance
+shorted the same extraction gives 10.412 GHz and 0.154 V, so the rc swing is
+26 % below the capacitance-only one, not within the 10 % the repair aims at
+(Section 6). The wiring capacitance per output rose from 52 to 111 fF in the
+differential mode, which lowers the extracted f0 from 10.96 to 10.41 GHz.
+
+## 2. Layout
+
+The left half is described. The right half is its mirror about node A's
+axis, with IP and IM turned into QP and QM.
+
+- **Buses.** IP runs on a TopMetal1 bus over the drain stacks of the NMOS row
+  and on towards the varactors. IM runs on a TopMetal1 bus over the gate bars
+  of the row, 1.64 um below IP's. The port label sits at the middle of each
+  bus. The buses of the two VCOs stop 2 um short of the axis.
+- **Cross-coupled pair.** M2 stands upside down (MX, its partner M4 R180).
+  Its gates lie above the row among M1's drains, and its drains below the row
+  among M1's gates. One Metal2 to Metal5 block joins M1's drains and M2's
+  gates under IP's bus, and one joins M1's gates and M2's drains under IM's
+  bus, so no strap of one output crosses the row past the other's.
+- **Drain stacks.** Each drain stripe reaches its Metal2 bar through two Via1
+  cuts. The bars of M5 (IP) and M6 (IM) carry stacks to Metal5, two TopVia1
+  rows tall. IM reaches its bus from M6's drain stack through Metal5 straps
+  across the row.
+- **Gate bars.** Every gate bar holds two rows of poly contacts, one on every
+  finger and as many between fingers as the contact space allows, and two
+  rows of Via1 into a Metal2 strap along its length.
+- **Varactors.** MV1's gate stack (IP) joins M5's drain stack where the two
+  lie over each other. MV2's gate stack (IM) is reached from M6's drain stack
+  by a Metal5 riser where MV2 lies over M6.
+- **Crossing stack.** Each output reaches the coupling gates it drives on the
+  other side through Metal4 drops of 1.2 um, Metal3 tracks of 0.74 um and
+  Metal2 stubs of 0.64 um, several of each, with via arrays at every
+  crossing. All four tracks run the full width, so a drop or stub of one VCO
+  crosses both outputs of the other.
+- **Node A.** The source strap lies at mid-finger, 1.1 um from the gate straps,
+  with two Via1 rows on every source stripe, and runs on Metal2, Metal3 and
+  Metal4 (Metal4 broken where IP's and QP's drops cross it).
+- **Vias.** Every via between two straps is an array that fills their
+  overlap, in groups of four cuts along a strap, with one cut left out between
+  groups (Section 5). An array keeps to three rows where it has more than three
+  columns, so the wider array space (V1.b1, Vn.b1) never applies.
+
+The styles that set these widths are named in `tech/sg13g2/sg13g2.yaml`
+(`rf_strap_width`, `bus_height_im`, `bus_extra_ip`, `crossing_*`,
+`gate_contact_rows`, `source_strap_height`). `signoff run` passes drc and lvs
+on the drawn core, and the layout tests hold the VCOs mirror-exact about node
+A, also for a second sizing with four core fingers.
+
+## 3. Measurement
+
+`python -m dapsize.rfpath [NETLIST]` reads signoff's rc extraction
+(`build/extracted/qvco_core.spice` by default, made by `make
+build/extracted/qvco_core.spice`). It finds each finger's role from its nets
+(core, coupling, varactor), checks the fingers against the sizing and gives
+the following figures:
+
+- the DC resistance from each output port to each device terminal on its net,
+  the other terminals floating, with the worst per terminal group
+  (`--terminals` lists every terminal);
+- each output's equivalent parallel loss Rp_eq = 1 / Re Y_in, from a nodal
+  solve of the net's resistor network at each VTUNE's own predicted f0;
+- the branch sum beside it, each terminal alone through its resistance into
+  its capacitance, as a cross-check;
+- the budget, Rp_eq at least 10 times the tank's Rp at tt at every output and
+  VTUNE of 0, 0.6 and 1.2 V. The tank's Rp is 1 / Re Y of the spiral, the
+  fixed `cap_cmim` through its series resistance and the varactor, without
+  the devices or the load.
+
+Each terminal node carries its finger's share of the device capacitance in
+the differential mode at the tt bias of the predictor. A core device's far
+terminal swings against its own, so the drain carries cdd + cdg and the gate
+cgg + cgd. A coupling device's far terminal swings in quadrature, so the two
+parts add in power. Every wiring capacitor from the net to another net is
+taken as a capacitor to AC ground. The entry exits 1 when the budget fails and
+2 on a missing or garbled netlist, naming the file, line and net.
+
+`python -m dapsize.rfpath --shorted OUT` writes the extraction with every
+resistance shorted (each net one node, its wiring capacitance kept), which
+`make budget` simulates as the capacitance-only core.
+
+## 4. Results
+
+The table below gives the worst DC resistance from each output port to each
+terminal group in ohm, before the repair (commit 7f956de) and after (this
+change). Run R0 is `python -m dapsize.rfpath` on signoff's rc extraction of
+the GDS of commit 7f956de, and run R1 the same on that of this change.
+
+| output | run | core drain | core gate | coupling drain | coupling gate | varactor gate |
+|---|---|---|---|---|---|---|
+| IP | R0 | 88.7 | 124.1 | 43.2 | 45.8 | 41.1 |
+| IP | R1 | 8.2 | 0.6 | 8.3 | 4.2 | 1.1 |
+| IM | R0 | 58.3 | 50.6 | 46.1 | 47.6 | 43.5 |
+| IM | R1 | 8.2 | 0.5 | 8.7 | 4.2 | 1.5 |
+| QP | R1 | 8.2 | 0.6 | 8.3 | 3.9 | 1.1 |
+| QM | R1 | 8.2 | 0.5 | 8.7 | 5.0 | 1.5 |
+
+A drain's figure is the worst single finger, the others floating, so it
+holds the finger's own Metal1 stripe and contacts. The gate of a device is one
+node in the extraction.
+
+The loss against the tank's Rp follows in the next table, in ohm, for run R1
+(run R0 in brackets). The tank's Rp is 188.7, 223.8 and 232.0 ohm at VTUNE 0,
+0.6 and 1.2 V (f0 10.761, 11.748 and 11.966 GHz).
+
+| VTUNE | IP | IM | QP | QM | least ratio |
+|---|---|---|---|---|---|
+| 0 V | 2282 (67) | 2452 (63) | 2122 (68) | 2330 (65) | 11.25, QP |
+| 0.6 V | 3001 (78) | 3490 (74) | 2797 (79) | 3203 (76) | 12.50, QP |
+| 1.2 V | 3113 (81) | 3637 (76) | 2911 (82) | 3315 (78) | 12.55, QP |
+
+Repeated extractions of one GDS are not identical. In seven runs of `signoff
+extract signoff/ilfd.toml qvco_core` on the same drawing, each with 3261
+resistors, the least ratio read 11.245 five times and 11.753 twice (QP,
+VTUNE 0). The tables give the first.
+
+The wiring capacitance of each output, from
+`python -m dapsize.layout.iq_coupling` on the same extractions, is given next
+in fF. The differential-mode load of an output is its total plus its
+capacitance to the other output of its VCO once more.
+
+| figure | R0 | R1 |
+|---|---|---|
+| total IP / IM | 46.4 / 48.4 | 91.8 / 95.5 |
+| C(IP, IM) | 5.6 | 19.1 |
+| differential-mode load of IP | 52.0 | 110.9 |
+| differential I-Q capacitance | 0.086 | 0.850 |
+
+Of IP's 91.8 fF, 28.9 fF are to node A, 30.8 fF to VSS and 19.1 fF to IM (run
+R1). The differential I-Q capacitance, (C(IP,QP) + C(IM,QM)) - (C(IP,QM) +
+C(IM,QP)), rose tenfold. It is not yet separated by structure.
+
+## 5. Via rows in Magic's extraction
+
+Magic merges the cuts of an array into one contact region and joins it to
+each metal at one node. Along a long strap this places the whole row's
+current at one point, so the extraction adds the strap's lateral resistance
+to the cuts'. The generator therefore draws long rows in groups of four cuts,
+one cut left out between groups, which Magic reads as separate contacts.
+
+`$PYTHON_EXE benches/review/via_row.py --out DIR` (run V) draws a 20 um
+Metal1 bar under a Metal2 bar joined by one Via1 row, with a poly-contacted
+gate at the far end of the Metal1 bar, and extracts it with Magic and the
+kit's rules. It gives the resistance from the Metal2 end to the gate, against
+a fine ladder of the same bars and cuts (the kit's 110 and 88 mohm/sq, 9 ohm
+per Via1, 15 ohm per poly contact).
+
+| row | cuts | Magic, ohm | ladder, ohm |
+|---|---|---|---|
+| one array | 49 | 20.652 | 17.853 |
+| groups of four | 40 | 17.933 | 17.905 |
+
+The single array reads 2.80 ohm (16 %) high, twice the ladder's resistance of
+the bars and cuts. In groups of four it reads within 0.2 % of the ladder, and
+the cut left out in five costs the ladder 0.05 ohm.
+
+## 6. Attempts and the trade with wiring capacitance
+
+The repair was drawn in six steps. Each was extracted by signoff and measured
+by run R1's command. The swings of steps 1, 2 and 6 are runs of the budget
+decks (`benches/budget_extracted.sp` and `benches/budget_shorted.sp`, the peak
+of the differential output over 25 to 30 ns), step 6 by `make budget`. Those
+of steps 3 to 5 come from scratch runs with no committed deck: 40 ns copies of
+the same decks, the peak over 35 to 40 ns.
+
+| step | change | least ratio | load of IP, fF | capacitance-only | rc |
+|---|---|---|---|---|---|
+| 0 | commit 7f956de | 0.33 | 52.0 | 10.957 GHz, 0.205 V | no oscillation |
+| 1 | buses 4.6 and 3.8 um tall, straps of both outputs across M2, Metal3 plate on node A | 10.46 | 155 | 10.079 GHz, 0.2 mV | 10.069 GHz, 7.6 mV |
+| 2 | M2 upside down, buses narrowed, node A's strap to mid-finger, no Metal3 plate | 8.98 | 107 | 10.451 GHz, 0.159 V | 10.449 GHz, 0.094 V |
+| 3 | MV2's riser a Metal5 plate, IM's drop islands two TopVia1 rows | 9.76 | 108 | 10.448 GHz, 0.158 V | 10.445 GHz, 0.096 V |
+| 4 | Metal3 on node A's strap, a VTUNE strap over the varactors | 9.67 | 109 | 10.432 GHz, 0.156 V | 10.422 GHz, 0.104 V |
+| 5 | Metal4 on node A's strap, no VTUNE strap | 9.62 | 109 | 10.431 GHz, 0.156 V | 10.419 GHz, 0.106 V |
+| 6 | IM's bus 3.6 um, IP's bus 1.2 um further up | 11.25 | 111 | 10.412 GHz, 0.154 V | 10.400 GHz, 0.114 V |
+
+Step 1 met the loss budget, but its wiring capacitance lowered f0 so far
+that the first hand sizing no longer started even with every resistance
+shorted. The later steps traded resistance for capacitance.
+
+On step 3 the resistance was split by net in the same scratch runs. With the
+outputs' resistance alone (the other nets shorted) the swing is 0.127 V, with
+the resistance of node A, VSS, VTUNE and IBIAS alone 0.136 V, with node A
+shorted 0.120 V and with VTUNE shorted 0.097 V, against 0.096 V with all and
+0.158 V with none. Node A's network therefore carries about as much of the
+loss as the outputs, and VTUNE's none. The outputs' loss of about a tenth of
+the tank's costs the swing a fifth, because the first hand sizing runs near
+its start-up threshold at the extracted f0, where the swing falls about twice
+as fast as the loss rises.
+
+## 7. Checks
+
+The measurement is product code with tests in `tests/test_rfpath.py`:
+
+- a hand netlist of series and parallel resistors gives the hand figure from
+  port to terminal;
+- a branch of known R into known C gives 1 / (w^2 C^2 R) within 0.1 %, and two
+  branches behind a shared feed give the hand figure within 0.1 %;
+- the terminal capacitance in the differential mode against hand figures
+  (core: sum, coupling: in power);
+- of two outputs with unequal losses the worse is reported, handed in both
+  orders, and a loss of 9.9 times Rp fails the budget where 10.1 times passes;
+- a missing or garbled netlist, an element of no known kind, a device of no
+  role and a port with no path to a terminal each fail, naming the file and
+  the net;
+- the shorted netlist keeps the ports, devices and wiring capacitors of a hand
+  netlist, and a garbled one fails;
+- the drawn core meets the budget, on signoff's rc extraction, in every test
+  session.
