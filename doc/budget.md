@@ -69,9 +69,9 @@ from that of commit 696850a in no shape (a layer-by-layer XOR in KLayout).
 | B | 696850a | extracted | c | 331 | 134.7 | 135.4 | 4.5 | 11.003 | 0.214 / 0.213 |
 | C | 34478b5 | schematic | | 20 | 7.31 | 7.48 | 0.24 | 11.933 | 0.285 / 0.285 |
 | C | 34478b5 | extracted | rc | 331 | 150.5 | 151.5 | 5.0 | none | -0.0009 / -0.0012 |
-| D | this change | schematic | | 20 | 8.99 | 9.22 | 0.31 | 11.863 | 0.275 / 0.275 |
-| D | this change | extracted | rc | 331 | 329.3 | 330.6 | 11.0 | 10.400 | 0.114 / 0.114 |
-| D | this change | capacitance-only | rc, shorted | 331 | 108.6 | 110.4 | 3.7 | 10.412 | 0.154 / 0.155 |
+| D | 36601d3 | schematic | | 20 | 8.99 | 9.22 | 0.31 | 11.863 | 0.275 / 0.275 |
+| D | 36601d3 | extracted | rc | 331 | 329.3 | 330.6 | 11.0 | 10.400 | 0.114 / 0.114 |
+| D | 36601d3 | capacitance-only | rc, shorted | 331 | 108.6 | 110.4 | 3.7 | 10.412 | 0.154 / 0.155 |
 
 Note that the cost moves by about 30 % with the load of the machine. Three
 earlier runs of the run A decks while other work shared the machine gave 7.0
@@ -98,8 +98,8 @@ their terminals through 30 to 124 ohm, an equivalent parallel loss of 63 to 82
 ohm per output against the tank's 189 to 232 ohm (*RF paths of the drawn
 core*, Section 4).
 
-Run D is `make budget` on the core as redrawn for its RF paths, at this
-change, on an 8-core machine with no other simulation running. On the rc
+Run D is `make budget` on the core as redrawn for its RF paths, at commit
+36601d3, on an 8-core machine with no other simulation running. On the rc
 extraction the core starts, and its swing settles by 25 ns at 0.114 V, 26 %
 below the capacitance-only extraction's 0.154 V. The repair aimed at 10 %, and
 the shortfall stands in the `ilfd:spec:startup_swing` open item. The redrawn core

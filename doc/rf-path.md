@@ -101,9 +101,9 @@ resistance shorted (each net one node, its wiring capacitance kept), which
 ## 4. Results
 
 The table below gives the worst DC resistance from each output port to each
-terminal group in ohm, before the repair (commit 7f956de) and after (this
-change). Run R0 is `python -m dapsize.rfpath` on signoff's rc extraction of
-the GDS of commit 7f956de, and run R1 the same on that of this change.
+terminal group in ohm, before the repair (commit 7f956de) and after (commit
+36601d3). Run R0 is `python -m dapsize.rfpath` on signoff's rc extraction of
+the GDS of commit 7f956de, and run R1 the same on that of commit 36601d3.
 
 | output | run | core drain | core gate | coupling drain | coupling gate | varactor gate |
 |---|---|---|---|---|---|---|
