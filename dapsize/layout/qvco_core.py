@@ -529,10 +529,10 @@ class QvcoCore:
                 s2 = c.rect("Metal2", Box(x - wsb // 2, lo_end, x - wsb // 2 + wsb, gs1))
                 t = tracks[net]
                 self.via_fill("Via2", Box(s2.x0, t.y0, s2.x1, t.y1))
-            wd = drop_w[net]
+            width = drop_w[net]
             for x in drops[net]:
                 top = ds1 if net in ("IP", "QP") else im_bus[1] - edge
-                d4 = c.rect("Metal4", Box(x - wd // 2, lo_end, x - wd // 2 + wd, top))
+                d4 = c.rect("Metal4", Box(x - width // 2, lo_end, x - width // 2 + width, top))
                 t = tracks[net]
                 self.via_fill("Via3", Box(d4.x0, t.y0, d4.x1, t.y1))
                 if net in ("IM", "QM"):
