@@ -333,11 +333,17 @@ class Node:
         self.g_dev_s = core.gds_s + cp.gds_s
         self.c_quad_f = cp.cgd_f - cp.cdg_f
 
-    def y(self, f_hz: float, mode: str = startup.DESIGNED) -> complex:
+    def tank_y(self, f_hz: float) -> complex:
+        """The tank alone: spiral, cap_cmim through its series resistance, varactor with its loss."""
         w = 2 * math.pi * f_hz
         y = startup.spiral_admittance(self.d.tank, f_hz, self.corner["spiral_rsh"], self.corner["spiral_cscale"])
         y += _series_rc(self.kit["esr_ohm"], self.c_fix_f, w)
         y += self.g_var_s * (f_hz / varactor.FREQ_HZ) ** 2 + 1j * w * self.c_var_f
+        return y
+
+    def y(self, f_hz: float, mode: str = startup.DESIGNED) -> complex:
+        w = 2 * math.pi * f_hz
+        y = self.tank_y(f_hz)
         y += 1j * w * (LOAD_F + self.c_dev_f)
         y += self.g_dev_s + startup.sense(mode) * w * self.c_quad_f
         return y
@@ -510,8 +516,8 @@ def _varactor_slope(d: Design, corner: dict, vtune: float, tables: Path | None) 
     return abs(c[1] - c[0]) / (high - low)
 
 
-def predict_corner(d: Design, name: str, opt: Options, limits: Path = LIMITS) -> dict:
-    """Every predicted figure of one corner."""
+def corner_of(d: Design, name: str, opt: Options, limits: Path = LIMITS) -> Corner:
+    """The bias, kit figures and pair law that every VTUNE of one corner shares."""
     table = corners(limits)
     if name not in table:
         raise PredictError(f"{limits}: no corner '{name}'")
@@ -520,7 +526,13 @@ def predict_corner(d: Design, name: str, opt: Options, limits: Path = LIMITS) ->
     b = bias(d, corner["process"], corner["vdd_v"], opt.gmid_tables)
     device_law = law(d.core, corner["process"], b, corner["vdd_v"], opt.gmid_tables)
     m_width = d.coupling["w_um"] / d.core["w_um"]
-    cor = Corner(name, corner, kit, b, lockrange.curve(m_width, device_law, math.radians(opt.theta_deg)))
+    return Corner(name, corner, kit, b, lockrange.curve(m_width, device_law, math.radians(opt.theta_deg)))
+
+
+def predict_corner(d: Design, name: str, opt: Options, limits: Path = LIMITS) -> dict:
+    """Every predicted figure of one corner."""
+    cor = corner_of(d, name, opt, limits)
+    corner, kit, b = cor.spec, cor.kit, cor.bias
     points = {vt: at_vtune(d, cor, vt, opt) for vt in VTUNES_V}
     f_minus = at_vtune(d, cor, KVCO_AT_V - KVCO_STEP_V, opt, full=False)["f0_ghz"]
     f_plus = at_vtune(d, cor, KVCO_AT_V + KVCO_STEP_V, opt, full=False)["f0_ghz"]

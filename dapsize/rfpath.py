@@ -513,25 +513,6 @@ class Result:
         return max(self.resistance_ohm[net][group].values())
 
 
-def _corner(d: predict.Design, opt: predict.Options) -> predict.Corner:
-    """The bias and pair law of CORNER, as dapsize.predict sets them up."""
-    spec = predict.corners()[CORNER]
-    kit = predict.cmim(spec["cap"])
-    b = predict.bias(d, spec["process"], spec["vdd_v"], opt.gmid_tables)
-    law = predict.law(d.core, spec["process"], b, spec["vdd_v"], opt.gmid_tables)
-    curve = lockrange.curve(d.coupling["w_um"] / d.core["w_um"], law, math.radians(opt.theta_deg))
-    return predict.Corner(CORNER, spec, kit, b, curve)
-
-
-def tank_admittance(node: predict.Node, f_hz: float) -> complex:
-    """The tank alone at one output: spiral, cap_cmim through its ESR, varactor with its loss."""
-    w = 2 * math.pi * f_hz
-    y = startup.spiral_admittance(node.d.tank, f_hz, node.corner["spiral_rsh"], node.corner["spiral_cscale"])
-    y += predict._series_rc(node.kit["esr_ohm"], node.c_fix_f, w)
-    y += node.g_var_s * (f_hz / varactor.FREQ_HZ) ** 2 + 1j * w * node.c_var_f
-    return y
-
-
 def _loads(found: list[Terminal], groups: dict, b: predict.Bias, var_c_f: float) -> dict[str, float]:
     """Device capacitance at each terminal node, F: each finger's share by width."""
     load: dict[str, float] = {}
@@ -574,12 +555,12 @@ def measure(path: Path = NETLIST, sizing_path: Path = predict.SIZING,
             resistance[net][(t.role, t.pin)][t.finger.name] = nets[net].resistance(t.node)
 
     # loss at each VTUNE, at its own f0
-    cor = _corner(d, opt)
+    cor = predict.corner_of(d, CORNER, opt)
     points = []
     for vt in VTUNES_V:
         node = predict.Node(d, cor.bias, cor.spec, vt, cor.kit, opt.var_tables)
         f0 = predict.at_vtune(d, cor, vt, opt, full=False)["f0_ghz"] * 1e9
-        tank = tank_admittance(node, f0)
+        tank = node.tank_y(f0)
         if not tank.real > 0:
             raise RfPathError(f"tank at VTUNE {vt:g} V: Re Y {tank.real!r} S at {f0 / 1e9:.4g} GHz is not a loss")
         var_c = varactor.lookup(cor.spec["process"], d.varactor["l_um"], vt, d.varactor["w_um"],

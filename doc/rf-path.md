@@ -14,14 +14,16 @@ with via arrays and wide straps to every terminal. The worst DC resistance
 from an output port to a device terminal falls from 124 to 8.7 ohm, and the
 layout's equivalent parallel loss at each output rises from 63 to 81 ohm to
 2.1 to 3.6 kohm, at least 11.2 times the tank's Rp at tt (the budget asks
-10).
+10; runs R0 and R1, Section 4).
 
 On signoff's rc extraction the core now oscillates at tt and VTUNE 0.6 V, at
 10.400 GHz with a peak differential swing of 0.114 V. With every resistance
-shorted the same extraction gives 10.412 GHz and 0.154 V, so the rc swing is
-26 % below the capacitance-only one, not within the 10 % the repair aims at
-(Section 6). The wiring capacitance per output rose from 52 to 111 fF in the
-differential mode, which lowers the extracted f0 from 10.96 to 10.41 GHz.
+shorted the same extraction gives 10.412 GHz and 0.154 V (*Simulation
+budget*, run D), so the rc swing is 26 % below the capacitance-only one, not
+within the 10 % the repair aims at (Section 6). The wiring capacitance per
+output rose from 52 to 111 fF in the differential mode (runs R0 and R1), which
+lowers the capacitance-only f0 from 10.96 GHz (step 0 of Section 6) to
+10.41 GHz.
 
 ## 2. Layout
 
