@@ -178,9 +178,10 @@ the cut left out in five costs the ladder 0.05 ohm.
 ## 6. Attempts and the trade with wiring capacitance
 
 The repair was drawn in six steps. Each was extracted by signoff and measured
-by run R1's command. The swings of steps 1, 2 and 6 are runs of the budget
+by run R1's command. The swings of steps 0, 1, 2 and 6 are runs of the budget
 decks (`benches/budget_extracted.sp` and `benches/budget_shorted.sp`, the peak
-of the differential output over 25 to 30 ns), step 6 by `make budget`. Those
+of the differential output over 25 to 30 ns), step 6 by `make budget` and step
+0's rc figure by run C of *Simulation budget*. Those
 of steps 3 to 5 come from scratch runs with no committed deck: 40 ns copies of
 the same decks, the peak over 35 to 40 ns.
 
