@@ -2,12 +2,12 @@
 * cox_plain.cir  Second-review case 4, cox=0 with plain C
 *-----------------------------------------------------------------------
 * cplain is the model's own oxide C per end at spiral_cscale = 1 for the tank
-* spiral (2.935 fF) and is not scaled with the corner.
+* spiral (13.24 fF, half of Spiral.c_oxide_f) and is not scaled with the corner.
 .include ../../cells/ilfd_core/ilfd_core.spice
 .include ../../models/spiral.lib
 .include ilfd_core_study.cir
 
-.param vdd=1.2 vtune=0 ibias=100u cplain=2.935f
+.param vdd=1.2 vtune=0 ibias=100u cplain=13.24f
 
 VDD vdd 0 dc {vdd}
 VTUNE vtune 0 dc {vtune}

@@ -84,7 +84,7 @@ end
 * f0 shift of n2 and n3 against n1, and the formula estimate
 let shift_pct = (f0_ghz_2/f0_ghz_1 - 1)*100
 let copy_check_pct = (f0_ghz_3/f0_ghz_1 - 1)*100
-let formula_pct = -(sqrt(429.7/398.8) - 1)*100
+let formula_pct = (sqrt(398.8/429.7) - 1)*100
 echo "route_f0_shift_pct = $&shift_pct"
 echo "formula_f0_shift_pct = $&formula_pct"
 echo "copy_check_f0_pct = $&copy_check_pct"
