@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------
 """Lock range of the QVCO injected at 4 f0 on node A.
 
-Switching pairs. A pair with tail current i_t(t) steers the differential
+Switching pair. A pair with tail current i_t(t) steers the differential
 current i_t s(v) into its tank, s being the pair's steering function of
 its differential gate voltage v. For a square-law pair with the balanced
 overdrive Vov = 2 / (gm/ID),
@@ -11,49 +11,37 @@ overdrive Vov = 2 / (gm/ID),
     s(x) = (x / 2) sqrt(4 - x^2)  for |x| < sqrt(2),  sign(x) beyond,  x = v / Vov,
 
 so the pair's small-signal transconductance is that of one device, gm.
-With v = A cos(wt), s = sum of c_n cos(n wt) over odd n.
+With v = A cos(wt), s = sum of c_n cos(n wt) over odd n, and c1 is the
+pair's describing function (pair_c1).
 
-Conversion. Node A's current at 4 f0, i4 cos(4 wt + psi), divides among
-the eight devices as their DC does, so each VCO's core and coupling pairs
-carry i4 / 2 in the ratio of their DC currents. Multiplied by the steering
-function, it gives at the fundamental
+Eight devices. The core and coupling devices share I_tail through node A
+(steering8). Each carries its DC share times its own law against its
+gate step, and node A moves so that the currents add up to I_tail at every
+instant. The fundamental of the I tank's differential current sets the
+free-running swing and the tank's phase (Curve).
 
-    (c3 e^(j psi) + c5 e^(-j psi)) / 2
+Injection. Node A's current at 4 f0 modulates the channel current,
+I_tail (1 + (i4 / I_tail) cos(4 wt + psi)), clipped where a channel
+current would reverse. The switching turns the I tank's current by an
+angle that depends on psi (injected_angles).
 
-per unit of tail modulation, from the products cos(4 wt) cos(3 wt) and
-cos(4 wt) cos(5 wt). The coupling pair, steered by the other VCO's output
-90 deg away, adds in the same phase as its own DC current does, so per
-VCO the injected current over the oscillation current is
-
-    r(psi) = (i4 / I_tail) (c3 e^(j psi) + c5 e^(-j psi)) / (2 c1).
-
-For hard switching c1 = 4/pi, c3 = -4/(3 pi), c5 = 4/(5 pi), so r traces
-an ellipse of half-axes 0.267 and 0.067 times i4 / I_tail; softer
-switching shrinks both.
-
-Lock range. The injection turns the current into each tank by the angle of
-1 + r(psi), and the tank's phase must follow. The oscillator stays locked
-while some psi gives the needed angle, so the edges are where the tank's
-phase is its free-running value plus or minus
-
-    phi_max = max over psi of |arg(1 + r(psi))|,
-
+Lock range. The oscillator stays locked while some psi gives the turn
+that the tank's phase needs, so the edges are where the tank's phase is
+its free-running value plus the largest turn either way (edges). This is
 the wide-injection form of Adler's equation (*A Study of Injection Locking
-and Pulling in Oscillators*, Section III: for a circle of radius r,
-sin phi_max = r, so the half-width is w0 / (2 Q) r / sqrt(1 - r^2)),
-applied to superharmonic injection as *Superharmonic Injection-Locked
-Frequency Dividers*, Section III, does. The edges are found on the node's
-own admittance, so the off-resonance operation of the QVCO (tank phase
-atan(m)) and its Q penalty are included.
+and Pulling in Oscillators*, Section III: for a circle of injected current
+of radius r the largest turn is asin r, so the half-width is
+w0 / (2 Q) r / sqrt(1 - r^2)), applied to superharmonic injection as
+*Superharmonic Injection-Locked Frequency Dividers*, Section III, does.
+The edges are found on the node's own admittance, so the off-resonance
+operation of the QVCO (tank phase atan(m)) and its Q penalty are included.
 
-Injection. 0 dBm available behind 50 ohm drives RFIN through the L5/C1
-match into node A: series (C1 then L5 in series into node A) or an
-L-section (L5 shunt at RFIN to VSS, C1 in series into node A). The small-
-signal run gives node A's voltage V_A. The channels' current at 4 f0 is
+Match. 0 dBm available behind 50 ohm drives RFIN through the L5/C1 match
+into node A: series (C1 then L5 in series into node A) or an L-section
+(L5 shunt at RFIN to VSS, C1 in series into node A). The small-signal run
+gives node A's voltage V_A (inject). The channels' current at 4 f0 is
 their large-signal answer to V_A (channel_current), which saturates as
-they cut off, and it is further capped at INJECTION_CAP times I_tail. That
-current, as a modulation of the tail, is what the switching turns into the
-fundamental (injected_angles).
+they cut off, and it is capped at INJECTION_CAP times I_tail (capped).
 """
 
 from __future__ import annotations
@@ -65,18 +53,18 @@ from typing import Callable
 
 import numpy as np
 
-# Bound of the 4 f0 channel current, in units of I_tail: the eight devices
-# share I_tail, so their 45 GHz current is taken as at most about twice it.
-# The large-signal channel current stays under it for the designs run so far.
+# Bound of the 4 f0 channel current, in units of I_tail. A channel current
+# that never reverses has a 4 f0 part of at most twice its mean, so the
+# large-signal channel current stays under it and only a small-signal
+# current can reach it.
 INJECTION_CAP = 2.0
 
 # Source: 0 dBm available behind 50 ohm
 R_SOURCE_OHM = 50.0
 P_AVAILABLE_W = 1e-3
 
-# Samples of one period for the steering harmonics, and of psi
+# Samples of one period for the steering harmonics
 SAMPLES = 256
-PSI_SAMPLES = 720
 
 # Bisection steps of an edge
 STEPS = 40
@@ -129,27 +117,6 @@ def pair_c1(x: float) -> float:
         return 4 / math.pi
     k = int(pos)
     return math.exp(_PAIR_LOG_C1[k] + (pos - k) * (_PAIR_LOG_C1[k + 1] - _PAIR_LOG_C1[k]))
-
-
-def amplitude(g_s: float, i_pair_a: float, vov_v: float) -> float:
-    """Differential amplitude A where the pair's fundamental meets the loss: c1 I = A G.
-
-    i_pair_a is the pair's DC tail current (in-phase share), g_s the loss
-    conductance of one output node. Zero when the small-signal gain
-    i_pair / (Vov G) is 1 or less.
-    """
-    if g_s <= 0 or i_pair_a <= 0 or vov_v <= 0:
-        raise LockRangeError(f"loss {g_s!r} S, pair current {i_pair_a!r} A and Vov {vov_v!r} V must be positive")
-    if i_pair_a / (vov_v * g_s) <= 1:
-        return 0.0
-    low, high = 1e-6, 1e3
-    for _ in range(STEPS):
-        mid = math.sqrt(low * high)
-        if harmonics(mid)[1] * i_pair_a > mid * vov_v * g_s:
-            low = mid
-        else:
-            high = mid
-    return math.sqrt(low * high) * vov_v
 
 
 # ----------------------------------------------------------------------
@@ -240,11 +207,6 @@ class Steering:
     p3: complex
     p5: complex
 
-    def r(self, ratio: float, psi):
-        """Injected over oscillation current at phase psi, for i4 / I_tail = ratio."""
-        psi = np.asarray(psi, dtype=float)
-        return ratio * (self.p3 * np.exp(1j * psi) + self.p5 * np.exp(-1j * psi)) / self.fundamental
-
     @property
     def quadrature(self) -> float:
         """Largest injected current in quadrature per unit i4 / I_tail, over the oscillation current."""
@@ -267,7 +229,7 @@ def steering8(a_v: float, m_width: float, law: Law, lag_rad: float = 0.0,
     conversion comes from devices leaving square law or cutting off.
     """
     if not (a_v > 0 and math.isfinite(a_v)) or m_width < 0:
-        raise LockRangeError(f"drive {a_v!r} V and width ratio {m_width!r} must be positive")
+        raise LockRangeError(f"drive {a_v!r} V must be positive and width ratio {m_width!r} not negative")
     gates = {"core": _gates(a_v), "coupling": _gates(a_v, lag_rad)}
     weight = {"core": 1.0, "coupling": m_width}
     share = np.array([weight[k] for _, _, k in DEVICES]) / (4 * (1 + m_width))
@@ -373,8 +335,11 @@ def channel_current(cur: Curve, a_v: float, v_a: float) -> float:
     cut), so the match sets its voltage, and the eight devices answer with
     their own law: node A swings by v_a cos(4 wt + psi) about the level
     where their mean current is I_tail. The amplitude of their summed
-    current at 4 f0 is taken, averaged over psi. It stays under about
-    1.6 I_tail however hard node A is driven, because the channels cut off.
+    current at 4 f0 is taken, averaged over psi. It saturates as the
+    channels cut off and tends to 2 I_tail, the 4 f0 part of narrow pulses,
+    as the drive grows. Note that the law holds VDS and VSB at their bias,
+    so node A's swing acts through VGS alone, and the body and drain terms
+    (gmb + gds) that the devices add are left out.
     """
     if v_a < 0 or not math.isfinite(v_a):
         raise LockRangeError(f"node A amplitude {v_a!r} V must be a non-negative number")
@@ -401,50 +366,6 @@ def curve(m_width: float, law: Law, lag_rad: float = 0.0) -> Curve:
     """Steering of the eight devices over CURVE_A_V, for one width ratio and device law."""
     a = CURVE_A_V[CURVE_A_V < 2 * (law.dv_v[-1] - 0.05)]
     return Curve(m_width, law, lag_rad, a, np.array([steering8(x, m_width, law, lag_rad).fundamental for x in a]))
-
-
-# ----------------------------------------------------------------------
-# Conversion and lock angle
-# ----------------------------------------------------------------------
-
-@dataclass(frozen=True)
-class Conversion:
-    r3: float
-    r5: float
-
-    def r(self, ratio: float, psi):
-        """Injected over oscillation current at phase psi, for i4 / I_tail = ratio."""
-        psi = np.asarray(psi, dtype=float)
-        return ratio * (self.r3 * np.exp(1j * psi) + self.r5 * np.exp(-1j * psi))
-
-    @property
-    def quadrature(self) -> float:
-        """Largest component of r in quadrature per unit i4 / I_tail, |r3 - r5|."""
-        return abs(self.r3 - self.r5)
-
-
-def conversion(a_over_vov: float) -> Conversion:
-    """The fundamental per unit 4 f0 tail current, over c1, at a drive a / Vov."""
-    c = harmonics(a_over_vov)
-    if c[1] <= 0:
-        raise LockRangeError("the pair gives no fundamental")
-    return Conversion(c[3] / (2 * c[1]), c[5] / (2 * c[1]))
-
-
-_PSI = 2 * math.pi * np.arange(PSI_SAMPLES) / PSI_SAMPLES
-
-
-def lock_angle(conv, ratio: float) -> float:
-    """phi_max, the largest turn of the tank current the injection can make, rad."""
-    if ratio < 0 or not math.isfinite(ratio):
-        raise LockRangeError(f"injection ratio {ratio!r} must be a non-negative number")
-    if ratio == 0:
-        return 0.0
-    total = 1 + conv.r(ratio, _PSI)
-    if np.min(total.real) <= 0:
-        raise LockRangeError(f"injection ratio {ratio:.3g} reaches the oscillation current: "
-                             "outside the wide-injection model")
-    return float(np.max(np.abs(np.angle(total))))
 
 
 # ----------------------------------------------------------------------
@@ -504,23 +425,6 @@ def edges(phase: Callable[[float], float], beta0: float, phi_max: float, f_hint_
     f_low = _solve(phase, lo_target, low, f0) if phi_low < 0 else f0
     f_high = _solve(phase, hi_target, f0, high) if phi_max > 0 else f0
     return Edges(f0, f_low, f_high)
-
-
-def band(edge_list: list[Edges]) -> tuple[float, float]:
-    """Tuned input band: the lowest low edge and the highest high edge of any VTUNE."""
-    if not edge_list:
-        raise LockRangeError("no edges to form a band from")
-    for e in edge_list:
-        if not e.in_low_hz <= e.in_high_hz:
-            raise LockRangeError(f"edges {e.in_low_hz:g} and {e.in_high_hz:g} Hz are out of order")
-    return min(e.in_low_hz for e in edge_list), max(e.in_high_hz for e in edge_list)
-
-
-def least_range(edge_list: list[Edges]) -> float:
-    """The least single-VTUNE input lock range, Hz."""
-    if not edge_list:
-        raise LockRangeError("no edges to compare")
-    return min(e.range_hz for e in edge_list)
 
 
 # ----------------------------------------------------------------------

@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------
-# quadrature.py  Coupling ratio, quadrature phase and amplitude errors
+# quadrature.py  Quadrature phase and amplitude errors of the QVCO
 # ----------------------------------------------------------------------
-"""Coupling ratio, off-resonance operation and the I/Q errors of the QVCO.
+"""Off-resonance operation and the I/Q errors of the coupled tanks.
 
 The steady state of the two coupled tanks, per output node in the
 differential mode, with V_I = A_I and V_Q = A_Q e^(j phi):
@@ -25,15 +25,21 @@ is phi + 90 deg: positive when Q lags by less than 90 deg. The amplitude
 error is 20 log10(A_I / A_Q).
 
 Results, derived here from these equations after *On the Amplitude and
-Phase Errors of Quadrature LC-Tank CMOS Oscillators*, Sections II and III:
+Phase Errors of Quadrature LC-Tank CMOS Oscillators*, Sections II and III,
+with m = gm(M5..M8) / gm(M1..M4):
 
-    m            = gm(M5..M8) / gm(M1..M4)
-    offset       2 Q (f - f_r) / f_r = m, the tank's phase atan(m)
-    Q penalty    the tank's phase slope falls to Q / (1 + m^2), and |Z| to
-                 Rp / sqrt(1 + m^2)
-    tank k       phase error -k Q / m rad for a small k between same-sign
-                 outputs, with Q = Rp / (w L) of the node, cancelled by
-                 C_n = k C_node
+    offset        2 Q (f - f_r) / f_r = m, the tank's phase atan(m)
+    Q penalty     the tank's phase slope falls to Q / (1 + m^2), and |Z| to
+                  Rp / sqrt(1 + m^2)
+    tank k        phase error -k Q_L / m rad for a small k between same-sign
+                  outputs, cancelled by C_n = k C_node
+    C mismatch    phase error Q_C / (2 m^2) rad and imbalance
+                  -(20 / ln 10) Q_C / m dB per unit I-Q difference
+    pair current  phase error 1 / (2 m) rad per unit I-Q difference of the
+                  core pairs' current, -1 / (2 m) rad of the coupling pairs'
+
+Q_C = w C / G and Q_L = Rp / (w L) are taken at the operating frequency,
+and the mismatch terms hold for current-limited pairs.
 
 Monte Carlo spread: the sensitivities of the solved errors to a tank's C
 and G and to each pair's current, times the kit's mismatch of the devices
@@ -55,65 +61,7 @@ TOLERANCE = 1e-12
 
 
 class QuadratureError(ValueError):
-    """A coupling, a K matrix or a steady state that cannot be used."""
-
-
-# ----------------------------------------------------------------------
-# Coupling ratio and off-resonance operation
-# ----------------------------------------------------------------------
-
-def ratio(gm_coupling_s: float, gm_core_s: float) -> float:
-    """m = gm(M5..M8) / gm(M1..M4)."""
-    if gm_core_s <= 0 or gm_coupling_s < 0:
-        raise QuadratureError(f"gm of core {gm_core_s!r} S and coupling {gm_coupling_s!r} S must be positive")
-    return gm_coupling_s / gm_core_s
-
-
-def offset(m: float, q: float) -> float:
-    """(f - f_r) / f_r of the lagging mode, tank phase atan(m): m / (2 Q)."""
-    return m / (2 * q)
-
-
-def q_penalty(m: float) -> float:
-    """Effective over tank Q at the off-resonance point, the phase slope's 1 / (1 + m^2)."""
-    return 1 / (1 + m * m)
-
-
-def swing_penalty(m: float) -> float:
-    """|Z| over Rp at the off-resonance point, 1 / sqrt(1 + m^2)."""
-    return 1 / math.sqrt(1 + m * m)
-
-
-# ----------------------------------------------------------------------
-# Tank coupling
-# ----------------------------------------------------------------------
-
-def k_iq(k_matrix) -> float:
-    """Differential I-Q coupling from a symmetric K matrix of the tank spirals.
-
-    4 x 4 in the order I+, I-, Q+, Q- (one inductor2 per output):
-    (k(I+,Q+) - k(I+,Q-) - k(I-,Q+) + k(I-,Q-)) / 2, as the Neumann sum's
-    k_diff. 2 x 2 in the order I, Q (one inductor3 per VCO): k(I,Q).
-    """
-    k = np.asarray(k_matrix, dtype=float)
-    if k.ndim != 2 or k.shape[0] != k.shape[1] or k.shape[0] not in (2, 4):
-        raise QuadratureError(f"K matrix must be 2 x 2 or 4 x 4, found shape {k.shape}")
-    if not np.all(np.isfinite(k)):
-        raise QuadratureError("K matrix holds non-finite values")
-    if not np.allclose(k, k.T, rtol=0, atol=1e-12):
-        raise QuadratureError("K matrix is not symmetric, which no pair of inductors gives")
-    if np.any(np.abs(k - np.diag(np.diag(k))) >= 1):
-        raise QuadratureError("K matrix holds a coupling of magnitude 1 or more")
-    if k.shape[0] == 2:
-        return float(k[0, 1])
-    return float((k[0, 2] - k[0, 3] - k[1, 2] + k[1, 3]) / 2)
-
-
-def coupling_error_deg(k: float, q: float, m: float, c_neutral_rel: float = 0.0) -> float:
-    """Signed phase error of a tank coupling k, first order: -(k - C_n / C) Q / m."""
-    if m <= 0 or q <= 0:
-        raise QuadratureError(f"m {m!r} and Q {q!r} must be positive")
-    return math.degrees(-(k - c_neutral_rel) * q / m)
+    """A steady state or a spread that cannot be computed."""
 
 
 # ----------------------------------------------------------------------
@@ -140,6 +88,11 @@ class State:
     imbalance_db: float
     a_i_v: float
     a_q_v: float
+
+
+def wrap_deg(angle: float) -> float:
+    """An angle in degrees folded into [-180, 180)."""
+    return (angle + 180.0) % 360.0 - 180.0
 
 
 def constant(amps: float) -> Callable[[float], float]:
@@ -205,8 +158,7 @@ def steady(tank_i: Tank, tank_q: Tank, k: float = 0.0, c_n_f: float = 0.0, theta
     w, phi, a_i, a_q = x * scale
     if a_i <= 0 or a_q <= 0:
         raise QuadratureError("the steady state has a non-positive amplitude")
-    error = math.degrees(phi) + 90.0
-    error = (error + 180.0) % 360.0 - 180.0
+    error = wrap_deg(math.degrees(phi) + 90.0)
     return State(w / (2 * math.pi), error, 20 * math.log10(a_i / a_q), a_i, a_q)
 
 

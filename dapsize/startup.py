@@ -87,7 +87,7 @@ def mode(y_node: Callable[[float], complex], gm1_s: float, gm5_s: float, name: s
     Im Y = +-gm5 cos(theta), found by bisection in f_hint (1 +- BAND).
     """
     if gm1_s <= 0 or gm5_s < 0:
-        raise StartupError(f"gm1 {gm1_s!r} S and gm5 {gm5_s!r} S must be positive")
+        raise StartupError(f"gm1 {gm1_s!r} S must be positive and gm5 {gm5_s!r} S not negative")
     s = sense(name)
     theta = math.radians(theta_deg)
     target = s * gm5_s * math.cos(theta)

@@ -40,6 +40,28 @@ def test_margin_not_a_number_fails():
         startup.starts(float("nan"))
 
 
+def test_gm_just_past_their_limits():
+    y, _, _ = rlc(200)
+    # no coupling: the mode sits on resonance with margin gm1 Rp
+    alone = startup.mode(y, 7e-3, 0.0, "lagging", F0)
+    assert alone.f_hz == pytest.approx(F0, rel=1e-9)
+    assert alone.margin == pytest.approx(1.4, rel=1e-9)
+    with pytest.raises(StartupError, match="gm5 -1e-09 S not negative"):
+        startup.mode(y, 7e-3, -1e-9, "lagging", F0)
+    assert startup.mode(y, 1e-9, 3.5e-3, "lagging", F0).margin == pytest.approx(2e-7, rel=1e-9)
+    with pytest.raises(StartupError, match="gm1 0.0 S must be positive"):
+        startup.mode(y, 0.0, 3.5e-3, "lagging", F0)
+
+
+@pytest.mark.parametrize("g_s", [0.0, -1e-6])
+def test_node_loss_not_positive_fails_naming_the_mode(g_s):
+    y, _, _ = rlc(200)
+    lossy = startup.mode(lambda f: y(f) - 1 / 200 + 1e-6, 7e-3, 3.5e-3, "leading", F0)
+    assert lossy.margin == pytest.approx(7e-3 / 1e-6, rel=1e-9)
+    with pytest.raises(StartupError, match="leading mode: the node's loss .* is not positive"):
+        startup.mode(lambda f: y(f) - 1 / 200 + g_s, 7e-3, 3.5e-3, "leading", F0)
+
+
 def test_unknown_mode_fails():
     y, _, _ = rlc(200)
     with pytest.raises(StartupError, match="unknown mode 'other'"):
@@ -92,6 +114,29 @@ def test_series_r_favours_the_lagging_mode_and_a_higher_q_discriminates_less():
         assert modes["lagging"].margin > modes["leading"].margin
         ratios[q] = modes["lagging"].margin / modes["leading"].margin
     assert 1 < ratios[14.0] < ratios[7.0]
+
+
+def test_leading_mode_with_a_coupling_lag_by_hand():
+    # Im Y = -gm5 cos(theta), margin (gm1 - gm5 sin(theta)) Rp
+    y, l_h, c_f = rlc(200)
+    gm1, gm5, theta = 7e-3, 3.5e-3, math.radians(20)
+    b = -gm5 * math.cos(theta)
+    w = (b + math.sqrt(b * b + 4 * c_f / l_h)) / (2 * c_f)
+    got = startup.mode(y, gm1, gm5, "leading", F0, theta_deg=20)
+    assert got.f_hz == pytest.approx(w / (2 * math.pi), rel=1e-9)
+    assert got.margin == pytest.approx(200 * (gm1 - gm5 * math.sin(theta)), rel=1e-9)
+    assert got.f_hz < F0
+
+
+def test_crossing_just_inside_and_just_past_the_band_top():
+    # the lagging mode of the RLC at w C - 1/(w L) = gm5, searched up to f_hint (1 + BAND)
+    y, l_h, c_f = rlc(200)
+    w = (3.5e-3 + math.sqrt(3.5e-3 ** 2 + 4 * c_f / l_h)) / (2 * c_f)
+    f_cross = w / (2 * math.pi)
+    inside = startup.mode(y, 7e-3, 3.5e-3, "lagging", f_cross * 1.001 / (1 + startup.BAND))
+    assert inside.f_hz == pytest.approx(f_cross, rel=1e-9)
+    with pytest.raises(StartupError, match="lagging mode: Im Y does not cross 3.5 mS"):
+        startup.mode(y, 7e-3, 3.5e-3, "lagging", f_cross / 1.001 / (1 + startup.BAND))
 
 
 def test_mode_without_a_crossing_fails():
