@@ -27,9 +27,10 @@ The varactor's G is scaled from its table frequency as f^2 (series loss).
 
 Figures. Start-up of both modes (dapsize.startup); the free-running f0
 where the node's phase equals that of the pair currents' sum, atan(m) at
-no coupling phase; the differential swing from the square-law pair's
-describing function (dapsize.lockrange.amplitude); the lock edges from the
-converted injection (dapsize.lockrange); the quadrature errors from the
+no coupling phase; the differential swing where G times the swing equals
+the in-phase fundamental of the eight devices' steered current
+(dapsize.lockrange.Curve.swing); the lock edges from the converted
+injection (dapsize.lockrange); the quadrature errors from the
 coupled-tank steady state on the node's equivalent parallel RLC
 (dapsize.quadrature); power as VDD times the tail and bias currents.
 """
@@ -95,15 +96,16 @@ def _read(path: Path) -> str:
         raise PredictError(f"{path}: cannot read ({err.strerror})") from None
 
 
+# One number as the kit writes it, without a unit suffix
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+
+
 def _product(text: str, where: str) -> float:
     """A number or a product of numbers, as the kit writes its corner scales."""
-    try:
-        value = 1.0
-        for part in text.split("*"):
-            value *= float(part)
-        return value
-    except ValueError:
-        raise PredictError(f"{where}: '{text}' is not a number or a product of numbers") from None
+    parts = [part.strip() for part in text.split("*")]
+    if not all(NUMBER.fullmatch(part) for part in parts):
+        raise PredictError(f"{where}: '{text}' is not a number or a product of numbers")
+    return math.prod(float(part) for part in parts)
 
 
 def cmim(cap_corner: str) -> dict[str, float]:
@@ -114,16 +116,18 @@ def cmim(cap_corner: str) -> dict[str, float]:
     section = re.search(rf"^\.LIB\s+cap_{cap_corner}\s*$(.*?)^\.ENDL", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
     if not section:
         raise PredictError(f"{corner_lib}: no section cap_{cap_corner}")
-    area = re.search(r"^\.param\s+cap_carea\s*=\s*(\S+)\s*$", section.group(1), re.MULTILINE)
+    area = re.search(r"^\.param\s+cap_carea\s*=(.*)$", section.group(1), re.MULTILINE)
     if not area:
         raise PredictError(f"{corner_lib}: section cap_{cap_corner} sets no cap_carea")
     mod_lib = models / "capacitors_mod.lib"
     mod = _read(mod_lib)
     edge = re.search(r"^\.model\s+cmim_core\s+C\s*\(.*\bCJSW=(\S+?)\)?\s*$", mod, re.MULTILINE)
     esr = re.search(r"^\.subckt\s+cap_cmim\b.*?^R1\s+PLUS\s+1\s+r=(\S+)\s*$", mod, re.MULTILINE | re.DOTALL)
-    if not edge or not esr:
-        raise PredictError(f"{mod_lib}: no cmim_core CJSW or cap_cmim series resistor")
-    return {"carea_f_m2": _product(area.group(1), f"{corner_lib} cap_{cap_corner}") / 1e-12,
+    if not edge:
+        raise PredictError(f"{mod_lib}: no .model cmim_core with a CJSW")
+    if not esr:
+        raise PredictError(f"{mod_lib}: no series resistor R1 in cap_cmim")
+    return {"carea_f_m2": _product(area.group(1).strip(), f"{corner_lib} cap_{cap_corner} cap_carea") / 1e-12,
             "cjsw_f_m": _product(edge.group(1), f"{mod_lib} CJSW"),
             "esr_ohm": _product(esr.group(1).replace("m", "e-3"), f"{mod_lib} cap_cmim R1")}
 
@@ -136,15 +140,15 @@ def mismatch() -> dict[str, float]:
     out = {}
     for name in ("sg13g2_lv_nmos_delvto_mm", "sg13g2_lv_nmos_factuo_mm",
                  "sg13g2_lv_pmos_delvto_mm", "sg13g2_lv_pmos_factuo_mm"):
-        found = re.search(rf"^\.param\s+{name}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        found = re.search(rf"^\.param\s+{name}\s*=(.*)$", text, re.MULTILINE)
         if not found:
             raise PredictError(f"{mos_lib}: no .param {name}")
-        out[name] = _product(found.group(1), f"{mos_lib} {name}")
+        out[name] = _product(found.group(1).strip(), f"{mos_lib} {name}")
     cap_lib = models / "capacitors_mod_mismatch.lib"
-    found = re.search(r"cap_carea_mm='agauss\(1,\s*([0-9.eE+-]+)", _read(cap_lib))
+    found = re.search(r"cap_carea_mm\s*=\s*'agauss\(\s*1\s*,([^,)]*)", _read(cap_lib))
     if not found:
-        raise PredictError(f"{cap_lib}: no cap_carea_mm agauss")
-    out["cap_carea_mm"] = _product(found.group(1), f"{cap_lib} cap_carea_mm")
+        raise PredictError(f"{cap_lib}: no cap_carea_mm = 'agauss(1, sigma, ...)'")
+    out["cap_carea_mm"] = _product(found.group(1).strip(), f"{cap_lib} cap_carea_mm sigma")
     return out
 
 
@@ -158,8 +162,16 @@ def corners(limits: Path = LIMITS) -> dict[str, dict]:
     out = {}
     for corner in tables:
         name = corner.get("name")
-        if corner.get("process") not in gmid.CORNERS or "vdd" not in corner:
-            raise PredictError(f"{limits}: corner '{name}' has no known process or no vdd")
+        if "process" not in corner:
+            raise PredictError(f"{limits}: corner '{name}' sets no process")
+        if corner["process"] not in gmid.CORNERS:
+            raise PredictError(f"{limits}: corner '{name}' has process {corner['process']!r}, "
+                               f"not one of {', '.join(gmid.CORNERS)}")
+        if "vdd" not in corner:
+            raise PredictError(f"{limits}: corner '{name}' sets no vdd")
+        vdd = corner["vdd"]
+        if isinstance(vdd, bool) or not isinstance(vdd, (int, float)) or not vdd > 0:
+            raise PredictError(f"{limits}: corner '{name}' has vdd {vdd!r}, not a positive number of volts")
         out[name] = {"process": corner["process"], "cap": corner.get("cap", "typ"),
                      "vdd_v": float(corner["vdd"])} | params[name]
     if not out:
@@ -200,12 +212,14 @@ def design(path: Path = SIZING) -> Design:
     try:
         top = sizing.load(path)
         core_path = Path(top["qvco_core"])
-        core = sizing.load(core_path if core_path.is_absolute() else ROOT / core_path)
+        core_path = core_path if core_path.is_absolute() else ROOT / core_path
+        core = sizing.load(core_path)
     except sizing.SizingError as err:
         raise PredictError(str(err)) from None
-    if abs(core["core"]["l_um"] - core["coupling"]["l_um"]) > 1e-9:
-        raise PredictError(f"{core_path}: core and coupling devices must share L, since their "
-                           "currents are split by width at one bias")
+    l_core, l_coupling = core["core"]["l_um"], core["coupling"]["l_um"]
+    if abs(l_core - l_coupling) > 1e-9:
+        raise PredictError(f"{core_path}: core L {l_core:g} um and coupling L {l_coupling:g} um must be "
+                           "equal, since their currents are split by width at one bias")
     return Design(_rel(path), core["core"], core["coupling"], core["tail"], core["mirror"], core["varactor"],
                   _spiral(top["tank_l"], f"{path} tank_l"), top["tank_c"],
                   _spiral(top["match_l"], f"{path} match_l"), top["match_c"], top["match_form"],
@@ -537,34 +551,18 @@ def predict_corner(d: Design, name: str, opt: Options, limits: Path = LIMITS) ->
     f_minus = at_vtune(d, cor, KVCO_AT_V - KVCO_STEP_V, opt, full=False)["f0_ghz"]
     f_plus = at_vtune(d, cor, KVCO_AT_V + KVCO_STEP_V, opt, full=False)["f0_ghz"]
 
-    # mismatch of one output node's C, and of each pair's current, I against Q
+    # mismatch spread of each oscillating point
     mm = mismatch()
-    sigma = {}
-    worst_phase, worst_amp, worst_k = 0.0, 0.0, 0.0
+    sigmas = {}
     for vt, p in points.items():
         if "sensitivities" not in p:
             continue
-        cap = _cmim_f(d.tank_c, kit) * mm["cap_carea_mm"] / math.sqrt(d.tank_c["w_um"] * d.tank_c["l_um"])
-        var = p["dc_dv_f"] * mm["sg13g2_lv_pmos_delvto_mm"] / math.sqrt(d.varactor["w_um"] * d.varactor["l_um"])
-        sigma = {
-            "c": math.hypot(cap, var) / p["c_node_f"],
-            "core": _pair_sigma(b.core, d.core, mm),
-            "coupling": _pair_sigma(b.coupling, d.coupling, mm),
-        }
-        phase_sd, amp_sd = quadrature.spread(p.pop("sensitivities"), sigma)
+        sigmas[vt] = sigma_rel(d, kit, b, mm, p)
+        phase_sd, amp_sd = quadrature.spread(p.pop("sensitivities"), sigmas[vt])
         p["phase_mc_sigma_deg"], p["imbalance_mc_sigma_db"] = phase_sd, amp_sd
-        p["phase_budget_deg"] = abs(p["phase_k_deg"]) + 3 * phase_sd
-        worst_phase = max(worst_phase, p["phase_budget_deg"])
-        worst_amp = max(worst_amp, 3 * amp_sd)
-        worst_k = max(worst_k, abs(p["phase_k_deg"]))
+        p["phase_budget_deg"] = phase_budget(p)
         p.pop("dc_dv_f")
 
-    # a point without oscillation has no lock range and no quadrature errors
-    if any(p["swing_v"] <= 0 for p in points.values()):
-        worst_phase = worst_amp = worst_k = None
-    f_low = points[0.0].get("f_low_ghz")
-    f_high = points[1.2].get("f_high_ghz")
-    ranges = [p["range_mhz"] for p in points.values() if p.get("range_mhz") is not None]
     return {
         "corner": name,
         "v_a_v": b.v_a,
@@ -575,15 +573,17 @@ def predict_corner(d: Design, name: str, opt: Options, limits: Path = LIMITS) ->
         "gm_id_core": b.core.gm_s / b.core.id_a,
         "kvco_ghz_v": (f_plus - f_minus) / (2 * KVCO_STEP_V),
         "vtune": {f"{vt:g}": p for vt, p in points.items()},
-        "f_low_ghz": f_low,
-        "f_high_ghz": f_high,
-        "range_tuned_ghz": (f_high - f_low) if f_low is not None and f_high is not None else None,
-        "range_fixed_mhz": min(ranges) if len(ranges) == len(points) else None,
-        "swing_v": min(p["swing_v"] for p in points.values()),
-        "phase_k_deg": worst_k,
-        "phase_budget_deg": worst_phase,
-        "imbalance_3sigma_db": worst_amp,
-        "sigma_rel": sigma,
+    } | picks(points, sigmas)
+
+
+def sigma_rel(d: Design, kit: dict, b: Bias, mm: dict, point: dict) -> dict[str, float]:
+    """Relative sigma of the I-Q difference of one output node's C and of each pair's current."""
+    cap = _cmim_f(d.tank_c, kit) * mm["cap_carea_mm"] / math.sqrt(d.tank_c["w_um"] * d.tank_c["l_um"])
+    var = point["dc_dv_f"] * mm["sg13g2_lv_pmos_delvto_mm"] / math.sqrt(d.varactor["w_um"] * d.varactor["l_um"])
+    return {
+        "c": math.hypot(cap, var) / point["c_node_f"],
+        "core": _pair_sigma(b.core, d.core, mm),
+        "coupling": _pair_sigma(b.coupling, d.coupling, mm),
     }
 
 
@@ -593,6 +593,49 @@ def _pair_sigma(dev: Device, group: dict, mm: dict) -> float:
     vt = mm["sg13g2_lv_nmos_delvto_mm"] / math.sqrt(area)
     beta = mm["sg13g2_lv_nmos_factuo_mm"] / math.sqrt(area)
     return math.hypot(dev.gm_s / dev.id_a * vt, beta)
+
+
+def phase_budget(point: dict) -> float:
+    """Phase error budget of one VTUNE point, |k error| + 3 sigma, deg."""
+    return abs(point["phase_k_deg"]) + 3 * point["phase_mc_sigma_deg"]
+
+
+def picks(points: dict[float, dict], sigmas: dict[float, dict] | None = None) -> dict:
+    """The corner's figures picked from its VTUNE points, whatever their order.
+
+    f_low is taken at the lowest VTUNE and f_high at the highest. The swing
+    and the fixed-VTUNE lock range are the least over the points, the phase
+    budget and the imbalance the greatest, and the k error is the signed
+    figure of greatest magnitude. sigma_rel is that of the point of
+    greatest phase budget.
+    """
+    order = sorted(points)
+
+    # A point without oscillation voids the tuned band and the quadrature
+    # figures, because the band and the worst case need every VTUNE.
+    every = all(points[vt]["swing_v"] > 0 for vt in order)
+    f_low, f_high = points[order[0]].get("f_low_ghz"), points[order[-1]].get("f_high_ghz")
+    ranges = [points[vt].get("range_mhz") for vt in order]
+    out = {
+        "f_low_ghz": f_low,
+        "f_high_ghz": f_high,
+        "range_tuned_ghz": f_high - f_low if every and None not in (f_low, f_high) else None,
+        "range_fixed_mhz": min(ranges) if None not in ranges else None,
+        "swing_v": min(points[vt]["swing_v"] for vt in order),
+        "phase_k_deg": None,
+        "phase_budget_deg": None,
+        "imbalance_3sigma_db": None,
+        "sigma_rel": {},
+    }
+    full = [vt for vt in order if "phase_mc_sigma_deg" in points[vt]]
+    if full:
+        worst = max(full, key=lambda vt: phase_budget(points[vt]))
+        out["sigma_rel"] = (sigmas or {}).get(worst, {})
+    if every and len(full) == len(order):
+        out["phase_k_deg"] = points[max(order, key=lambda vt: abs(points[vt]["phase_k_deg"]))]["phase_k_deg"]
+        out["phase_budget_deg"] = phase_budget(points[worst])
+        out["imbalance_3sigma_db"] = 3 * max(points[vt]["imbalance_mc_sigma_db"] for vt in order)
+    return out
 
 
 def predict(d: Design, opt: Options | None = None, names: tuple[str, ...] | None = None,

@@ -120,12 +120,19 @@ def corners(limits: Path = LIMITS) -> dict[str, dict[str, float]]:
     """spiral_rsh and spiral_cscale of each corner of the locked specification."""
     out = {}
     for corner in corner_tables(limits):
+        name = corner.get("name")
+        if not isinstance(name, str) or not name:
+            raise SpiralError(f"{limits}: a [[corner]] table has no name")
         params = corner.get("params", {})
         missing = [key for key in ("spiral_rsh", "spiral_cscale") if key not in params]
         if missing:
-            raise SpiralError(f"{limits}: corner '{corner.get('name')}' sets no {' or '.join(missing)}")
-        out[corner["name"]] = {"spiral_rsh": float(params["spiral_rsh"]),
-                               "spiral_cscale": float(params["spiral_cscale"])}
+            raise SpiralError(f"{limits}: corner '{name}' sets no {' or '.join(missing)}")
+        out[name] = {}
+        for key in ("spiral_rsh", "spiral_cscale"):
+            value = params[key]
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not value > 0:
+                raise SpiralError(f"{limits}: corner '{name}' has {key} {value!r}, not a positive number")
+            out[name][key] = float(value)
     if not out:
         raise SpiralError(f"{limits}: no [[corner]] table")
     return out
@@ -572,7 +579,8 @@ print zim
     (work / "spiral_ac.log").write_text(log)
     values = dict(re.findall(r"^(zre|zim) = (\S+)$", log, re.MULTILINE))
     if done.returncode != 0 or len(values) != 2 or re.search(r"^Error|error:", log, re.MULTILINE):
-        first = next((line for line in log.splitlines() if "rror" in line), log.strip()[-200:])
+        first = next((line for line in log.splitlines() if "rror" in line or "Undefined parameter" in line),
+                     log.strip()[-200:])
         raise SpiralError(f"ngspice failed on {work / 'spiral_ac.sp'}: {first.strip()}")
     try:
         return complex(float(values["zre"]), float(values["zim"]))

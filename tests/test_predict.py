@@ -2,6 +2,7 @@
 # test_predict.py  Predictor of the first sizing against its runs
 # ----------------------------------------------------------------------
 
+import dataclasses
 import json
 import math
 import os
@@ -113,9 +114,169 @@ def test_edges_straddle_four_f0_and_the_band(first):
         assert corner["range_tuned_ghz"] == pytest.approx(corner["f_high_ghz"] - corner["f_low_ghz"])
 
 
-def test_phase_budget_is_k_error_plus_three_sigma(first):
-    got = first["corners"]["tt"]["vtune"]["0.6"]
-    assert got["phase_budget_deg"] == pytest.approx(abs(got["phase_k_deg"]) + 3 * got["phase_mc_sigma_deg"])
+def test_phase_budget_of_the_committed_sizing(first):
+    # Predictor, Section 4: 4.05 deg at tt, 1.35 deg of sigma at VTUNE 1.2 V
+    assert first["corners"]["tt"]["phase_budget_deg"] == pytest.approx(4.05, abs=0.05)
+
+
+def _device(gm_s, id_a):
+    return predict.Device(id_a, gm_s, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0)
+
+
+def test_pair_sigma_by_hand():
+    # gm/ID 10 /V, W L = 4 um2: hypot(10 /V x 4 mV / 2, 0.5 % / 2) = 2.0156 %
+    mm = {"sg13g2_lv_nmos_delvto_mm": 0.004, "sg13g2_lv_nmos_factuo_mm": 0.005}
+    got = predict._pair_sigma(_device(10e-3, 1e-3), {"w_um": 4.0, "l_um": 1.0}, mm)
+    assert got == pytest.approx(0.020156, rel=1e-4)
+
+
+def test_node_and_pair_sigmas_by_hand():
+    # cap_cmim 10 x 10 um at 1.5 fF/um2 is 150 fF, 1 % / 10 gives 0.15 fF; the
+    # varactor's 100 fF/V x 2.2 mV / sqrt(4 um2) gives 0.11 fF; hypot 0.1860 fF
+    # over 300 fF. Pairs at gm/ID 10 /V: core 4 um2 as above, coupling 16 um2
+    # hypot(10 /V x 4 mV / 4, 0.5 % / 4) = 1.0078 %.
+    d = dataclasses.replace(predict.design(), tank_c={"w_um": 10.0, "l_um": 10.0},
+                            varactor={"w_um": 4.0, "l_um": 1.0}, core={"w_um": 4.0, "l_um": 1.0},
+                            coupling={"w_um": 16.0, "l_um": 1.0})
+    kit = {"carea_f_m2": 1.5e-3, "cjsw_f_m": 0.0, "esr_ohm": 0.055}
+    mm = {"cap_carea_mm": 0.01, "sg13g2_lv_pmos_delvto_mm": 0.0022,
+          "sg13g2_lv_nmos_delvto_mm": 0.004, "sg13g2_lv_nmos_factuo_mm": 0.005}
+    b = predict.Bias(0.6, 0.5, 3e-3, _device(10e-3, 1e-3), _device(5e-3, 0.5e-3), _device(20e-3, 3e-3))
+    got = predict.sigma_rel(d, kit, b, mm, {"dc_dv_f": 100e-15, "c_node_f": 300e-15})
+    assert got == pytest.approx({"c": 6.200e-4, "core": 0.020156, "coupling": 0.010078}, rel=1e-3)
+
+
+def test_pair_sigmas_of_the_committed_sizing(first):
+    # gm/ID 15.57 /V from run A, 7.233 mS over I_tail / 6 = 0.4645 mA; the
+    # kit's 3.9 mV and 0.5 % over sqrt(13 um2) (core) and sqrt(6.5 um2) (coupling)
+    got = first["corners"]["tt"]["sigma_rel"]
+    assert got["core"] == pytest.approx(0.01690, rel=0.01)
+    assert got["coupling"] == pytest.approx(0.02390, rel=0.01)
+
+
+# ----------------------------------------------------------------------
+# Corner picks
+# ----------------------------------------------------------------------
+
+# VTUNE points in the predictor's order, reversed and rotated
+ORDERS = [(0.0, 0.6, 1.2), (1.2, 0.6, 0.0), (0.6, 1.2, 0.0)]
+VTUNES = (0.0, 0.6, 1.2)
+
+
+def _point(swing=0.25, f_low=45.0, f_high=45.1, range_mhz=50.0, k=0.0, phase_sd=1.0, amp_sd=0.1):
+    """One oscillating VTUNE point as the predictor leaves it."""
+    return {"swing_v": swing, "f_low_ghz": f_low, "f_high_ghz": f_high, "range_mhz": range_mhz,
+            "phase_k_deg": k, "phase_mc_sigma_deg": phase_sd, "imbalance_mc_sigma_db": amp_sd}
+
+
+def _dead():
+    """A VTUNE point without oscillation, as at_vtune leaves it."""
+    return {"swing_v": 0.0, "f_low_ghz": None, "f_high_ghz": None, "range_mhz": None}
+
+
+def _picks(points, order, sigmas=None):
+    return predict.picks({vt: points[vt] for vt in order}, sigmas)
+
+
+def _spread(key, values):
+    return {vt: _point(**{key: v}) for vt, v in zip(VTUNES, values)}
+
+
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("values", [(0.30, 0.25, 0.20), (0.20, 0.30, 0.25), (0.25, 0.20, 0.30)])
+def test_swing_is_the_least_over_vtune(order, values):
+    assert _picks(_spread("swing", values), order)["swing_v"] == 0.20
+
+
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("values", [(40.0, 55.0, 61.0), (61.0, 40.0, 55.0), (55.0, 61.0, 40.0)])
+def test_fixed_range_is_the_least_over_vtune(order, values):
+    assert _picks(_spread("range_mhz", values), order)["range_fixed_mhz"] == 40.0
+
+
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("missing", VTUNES)
+def test_fixed_range_needs_a_range_at_every_vtune(order, missing):
+    points = _spread("range_mhz", (40.0, 55.0, 61.0))
+    points[missing]["range_mhz"] = None
+    assert _picks(points, order)["range_fixed_mhz"] is None
+
+
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("values", [(1.0, 1.3, 1.2), (1.3, 1.2, 1.0), (1.2, 1.0, 1.3)])
+def test_phase_budget_is_the_greatest_over_vtune(order, values):
+    # 3 x 1.3 deg
+    assert _picks(_spread("phase_sd", values), order)["phase_budget_deg"] == pytest.approx(3.9)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_phase_budget_is_k_error_plus_three_sigma(order):
+    # |-0.4| + 3 x 0.5 = 1.9 deg at VTUNE 0, against 0.6 and 1.0 deg
+    points = {0.0: _point(k=-0.4, phase_sd=0.5), 0.6: _point(k=0.0, phase_sd=0.2), 1.2: _point(k=0.1, phase_sd=0.3)}
+    assert _picks(points, order)["phase_budget_deg"] == pytest.approx(1.9)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_phase_budget_is_the_greatest_sum_not_the_sum_of_greatest(order):
+    # 2.0 + 3 x 0.1 = 2.3 deg beats 3 x 0.7 = 2.1 deg; the separate greatest would give 4.1
+    points = {0.0: _point(k=2.0, phase_sd=0.1), 0.6: _point(k=0.0, phase_sd=0.7), 1.2: _point(k=0.0, phase_sd=0.5)}
+    assert _picks(points, order)["phase_budget_deg"] == pytest.approx(2.3)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("values", [(0.10, 0.17, 0.12), (0.17, 0.12, 0.10), (0.12, 0.10, 0.17)])
+def test_imbalance_is_three_times_the_greatest_sigma(order, values):
+    # 3 x 0.17 dB
+    assert _picks(_spread("amp_sd", values), order)["imbalance_3sigma_db"] == pytest.approx(0.51)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("values,worst", [((0.3, -0.5, 0.4), -0.5), ((-0.3, 0.5, -0.4), 0.5),
+                                          ((-0.6, 0.5, 0.4), -0.6), ((0.3, 0.5, -0.7), -0.7)])
+def test_k_error_keeps_the_sign_of_the_greatest_magnitude(order, values, worst):
+    assert _picks(_spread("k", values), order)["phase_k_deg"] == worst
+
+
+def test_k_error_of_equal_magnitudes_is_not_decided_by_the_order():
+    points = _spread("k", (0.5, 0.1, -0.5))
+    assert len({_picks(points, order)["phase_k_deg"] for order in ORDERS}) == 1
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_band_edges_are_taken_at_the_end_vtunes(order):
+    # f_low at VTUNE 0 and f_high at 1.2 V, though 0.6 V holds a lower f_low and a higher f_high
+    points = {0.0: _point(f_low=43.0, f_high=43.1), 0.6: _point(f_low=41.0, f_high=50.0),
+              1.2: _point(f_low=47.8, f_high=47.9)}
+    got = _picks(points, order)
+    assert (got["f_low_ghz"], got["f_high_ghz"]) == (43.0, 47.9)
+    assert got["range_tuned_ghz"] == pytest.approx(4.9)
+
+
+@pytest.mark.parametrize("order", ORDERS)
+@pytest.mark.parametrize("dead", VTUNES)
+def test_a_point_without_swing_voids_the_band_and_the_quadrature_figures(order, dead):
+    points = {vt: _point(k=-0.2) for vt in VTUNES} | {dead: _dead()}
+    got = _picks(points, order)
+    assert got["swing_v"] == 0.0
+    assert got["range_tuned_ghz"] is None and got["range_fixed_mhz"] is None
+    assert got["phase_k_deg"] is None and got["phase_budget_deg"] is None
+    assert got["imbalance_3sigma_db"] is None
+
+
+@pytest.mark.parametrize("order", ORDERS)
+def test_sigmas_are_those_of_the_greatest_budget(order):
+    points = _spread("phase_sd", (1.0, 1.3, 1.2))
+    sigmas = {0.0: {"c": 1e-4}, 0.6: {"c": 2e-4}, 1.2: {"c": 3e-4}}
+    assert _picks(points, order, sigmas)["sigma_rel"] == {"c": 2e-4}
+
+
+def test_committed_corner_figures_are_those_of_their_vtune(first):
+    # Predictor, Section 4: least swing and fixed range at VTUNE 0 (0.192 V, 40 MHz at tt)
+    got = first["corners"]["tt"]
+    assert got["f_low_ghz"] == got["vtune"]["0"]["f_low_ghz"]
+    assert got["f_high_ghz"] == got["vtune"]["1.2"]["f_high_ghz"]
+    assert got["swing_v"] == pytest.approx(0.192, abs=0.002)
+    assert got["range_fixed_mhz"] == pytest.approx(40, abs=1)
 
 
 # ----------------------------------------------------------------------
@@ -267,6 +428,153 @@ def test_missing_kit_fails(monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/nokit")
     with pytest.raises(PredictError, match="no kit models at /nokit"):
         predict.cmim("typ")
+
+
+KIT_FILES = ("sg13g2_moslv_mismatch.lib", "capacitors_mod_mismatch.lib", "cornerCAP.lib", "capacitors_mod.lib")
+MOS_PARAMS = ["sg13g2_lv_nmos_delvto_mm", "sg13g2_lv_nmos_factuo_mm",
+              "sg13g2_lv_pmos_delvto_mm", "sg13g2_lv_pmos_factuo_mm"]
+
+
+def _kit(tmp_path, monkeypatch, name=None, pattern="", repl=""):
+    """The predictor's kit files copied under tmp_path, one edited, and PDK_ROOT on the copy."""
+    models = tmp_path / "ihp-sg13g2" / predict.MODELS
+    models.mkdir(parents=True)
+    for file in KIT_FILES:
+        shutil.copy(predict._models() / file, models / file)
+    if name:
+        text, count = re.subn(pattern, repl, (models / name).read_text(), flags=re.MULTILINE)
+        assert count, f"{name}: {pattern!r} matches nothing"
+        (models / name).write_text(text)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+
+
+def test_copied_kit_gives_the_kit_figures(tmp_path, monkeypatch):
+    # cap_bcs: 0.9 x 1.5 fF/um2 = 1.35e-3 F/m2, CJSW 40 aF/m, R1 55 mohm
+    _kit(tmp_path, monkeypatch)
+    assert predict.mismatch() == pytest.approx({"sg13g2_lv_nmos_delvto_mm": 0.0039, "sg13g2_lv_nmos_factuo_mm": 0.005,
+                                                "sg13g2_lv_pmos_delvto_mm": 0.0022, "sg13g2_lv_pmos_factuo_mm": 0.0033,
+                                                "cap_carea_mm": 0.01})
+    assert predict.cmim("bcs") == pytest.approx({"carea_f_m2": 1.35e-3, "cjsw_f_m": 40e-18, "esr_ohm": 0.055})
+
+
+@pytest.mark.parametrize("name", MOS_PARAMS)
+def test_mismatch_without_a_mos_parameter_fails(tmp_path, monkeypatch, name):
+    _kit(tmp_path, monkeypatch, "sg13g2_moslv_mismatch.lib", rf"^\.param\s+{name}\s*=.*$", "")
+    with pytest.raises(PredictError, match=rf"sg13g2_moslv_mismatch\.lib: no \.param {name}$"):
+        predict.mismatch()
+
+
+@pytest.mark.parametrize("garble", ["0.00.39", "0.0039 mV"])
+@pytest.mark.parametrize("name", MOS_PARAMS)
+def test_mismatch_with_a_garbled_mos_parameter_fails(tmp_path, monkeypatch, name, garble):
+    _kit(tmp_path, monkeypatch, "sg13g2_moslv_mismatch.lib", rf"^(\.param\s+{name}\s*=).*$", rf"\g<1> {garble}")
+    message = rf"sg13g2_moslv_mismatch\.lib {name}: '{re.escape(garble)}' is not a number"
+    with pytest.raises(PredictError, match=message):
+        predict.mismatch()
+
+
+def test_mismatch_without_the_mim_agauss_fails(tmp_path, monkeypatch):
+    _kit(tmp_path, monkeypatch, "capacitors_mod_mismatch.lib", r"^\.param cap_carea_mm=.*$", "")
+    with pytest.raises(PredictError, match=r"capacitors_mod_mismatch\.lib: no cap_carea_mm"):
+        predict.mismatch()
+
+
+@pytest.mark.parametrize("garble", ["0.0.1", "sigma"])
+def test_mismatch_with_a_garbled_mim_agauss_fails(tmp_path, monkeypatch, garble):
+    _kit(tmp_path, monkeypatch, "capacitors_mod_mismatch.lib", r"agauss\(1, 0\.01,", f"agauss(1, {garble},")
+    message = rf"capacitors_mod_mismatch\.lib cap_carea_mm sigma: '{re.escape(garble)}' is not a number"
+    with pytest.raises(PredictError, match=message):
+        predict.mismatch()
+
+
+def test_cmim_without_the_corner_section_fails():
+    with pytest.raises(PredictError, match=r"cornerCAP\.lib: no section cap_nocorner"):
+        predict.cmim("nocorner")
+
+
+def test_cmim_section_without_cap_carea_fails(tmp_path, monkeypatch):
+    # only cap_bcs loses it; cap_bcs_mismatch below still sets it
+    _kit(tmp_path, monkeypatch, "cornerCAP.lib", r"^(\.LIB cap_bcs\n)\.param cap_carea = .*\n", r"\1")
+    with pytest.raises(PredictError, match=r"cornerCAP\.lib: section cap_bcs sets no cap_carea"):
+        predict.cmim("bcs")
+
+
+@pytest.mark.parametrize("garble", ["1.2*x", "1.2.3", "1.1*1.5E-15 F"])
+def test_cmim_with_a_garbled_cap_carea_fails(tmp_path, monkeypatch, garble):
+    _kit(tmp_path, monkeypatch, "cornerCAP.lib", r"^\.param cap_carea = 1\.1\*1\.5E-15$",
+         f".param cap_carea = {garble}")
+    with pytest.raises(PredictError, match=rf"cornerCAP\.lib cap_wcs cap_carea: '{re.escape(garble)}' is not a number "
+                                           "or a product of numbers"):
+        predict.cmim("wcs")
+
+
+@pytest.mark.parametrize("text", ["1.2*x", "1.2.3", "", "nan", "inf", "1.2*", "*1.2", "1_2"])
+def test_garbled_product_fails(text):
+    with pytest.raises(PredictError, match=rf"^here: '{re.escape(text)}' is not a number or a product of numbers$"):
+        predict._product(text, "here")
+
+
+def test_product_of_numbers():
+    assert predict._product("1.1*1.5E-15", "here") == pytest.approx(1.65e-15)
+    assert predict._product("55e-3", "here") == 0.055
+    assert predict._product(".5 * -2", "here") == -1.0
+
+
+CORNER_TT = '[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\nparams = {spiral_rsh = 0.011, spiral_cscale = 1.0}\n'
+
+
+def _limits(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    return path
+
+
+def test_corners_of_a_written_limits_file(tmp_path):
+    assert predict.corners(_limits(tmp_path, CORNER_TT)) == {
+        "tt": {"process": "tt", "cap": "typ", "vdd_v": 1.2, "spiral_rsh": 0.011, "spiral_cscale": 1.0}}
+
+
+def test_limits_without_a_corner_table_fail(tmp_path):
+    with pytest.raises(PredictError, match=r"limits\.toml: no \[\[corner\]\] table"):
+        predict.corners(_limits(tmp_path, 'kind = "analog"\n'))
+
+
+def test_corner_with_an_unknown_process_fails(tmp_path):
+    path = _limits(tmp_path, CORNER_TT.replace('process = "tt"', 'process = "noprocess"'))
+    with pytest.raises(PredictError, match=r"limits\.toml: corner 'tt' has process 'noprocess', not one of tt, ff, ss"):
+        predict.corners(path)
+
+
+def test_corner_without_a_process_fails(tmp_path):
+    path = _limits(tmp_path, CORNER_TT.replace('process = "tt"\n', ""))
+    with pytest.raises(PredictError, match=r"limits\.toml: corner 'tt' sets no process"):
+        predict.corners(path)
+
+
+def test_corner_without_vdd_fails(tmp_path):
+    path = _limits(tmp_path, CORNER_TT.replace("vdd = 1.2\n", ""))
+    with pytest.raises(PredictError, match=r"limits\.toml: corner 'tt' sets no vdd"):
+        predict.corners(path)
+
+
+@pytest.mark.parametrize("vdd", ['"high"', "0.0", "-1.2", "true"])
+def test_corner_with_a_bad_vdd_fails(tmp_path, vdd):
+    path = _limits(tmp_path, CORNER_TT.replace("vdd = 1.2", f"vdd = {vdd}"))
+    with pytest.raises(PredictError, match=r"limits\.toml: corner 'tt' has vdd .*, not a positive number of volts"):
+        predict.corners(path)
+
+
+def test_core_and_coupling_of_unequal_l_fail(tmp_path):
+    # one 5 nm grid step apart
+    core = json.loads((ROOT / "cells/qvco_core/sizing.json").read_text())
+    core["coupling"]["l_um"] = 0.135
+    core_path = tmp_path / "qvco_core.json"
+    core_path.write_text(json.dumps(core))
+    top = json.loads((ROOT / "cells/ilfd_core/sizing.json").read_text()) | {"qvco_core": str(core_path)}
+    path = tmp_path / "sizing.json"
+    path.write_text(json.dumps(top))
+    with pytest.raises(PredictError, match=r"qvco_core\.json: core L 0\.13 um and coupling L 0\.135 um must be equal"):
+        predict.design(path)
 
 
 # ----------------------------------------------------------------------

@@ -243,7 +243,7 @@ def test_spice_twin_follows_the_corner(tmp_path):
 @pytest.mark.parametrize("missing", ["spiral_rsh", "spiral_cscale"])
 def test_deck_without_a_corner_parameter_fails(tmp_path, missing):
     params = {k: v for k, v in TT.items() if k != missing}
-    with pytest.raises(SpiralError, match="ngspice failed"):
+    with pytest.raises(SpiralError, match=rf"ngspice failed on .*spiral_ac\.sp: Undefined parameter \[{missing}\]$"):
         spiral.spice_z(FIRST_CUT, F, params, "single", tmp_path)
 
 
@@ -251,6 +251,18 @@ def test_limits_without_spiral_parameters_fail(tmp_path):
     path = tmp_path / "limits.toml"
     path.write_text('[[corner]]\nname = "tt"\nparams = {spiral_rsh = 0.011}\n')
     with pytest.raises(SpiralError, match=r"limits.toml: corner 'tt' sets no spiral_cscale"):
+        spiral.corners(path)
+
+
+@pytest.mark.parametrize("table,match", [
+    ('params = {spiral_rsh = 0.011, spiral_cscale = 1.0}', r"limits\.toml: a \[\[corner\]\] table has no name"),
+    ('name = "tt"\nparams = {spiral_rsh = "low", spiral_cscale = 1.0}', r"corner 'tt' has spiral_rsh 'low', not a positive"),
+    ('name = "tt"\nparams = {spiral_rsh = 0.011, spiral_cscale = 0.0}', r"corner 'tt' has spiral_cscale 0\.0, not a positive"),
+])
+def test_limits_with_a_garbled_corner_fail(tmp_path, table, match):
+    path = tmp_path / "limits.toml"
+    path.write_text(f"[[corner]]\n{table}\n")
+    with pytest.raises(SpiralError, match=match):
         spiral.corners(path)
 
 
