@@ -98,7 +98,9 @@ below.
        (``test_quad_bench_on_a_dead_core_prints_failing_figures``). A copy
        of the quad deck with IBIAS 120 uA, injected 25 MHz above 4 f0,
        proves lock (``test_quad_bench_proves_a_real_lock``). The lock bench
-       comes with step 7.
+       comes with step 7 and stands in rows ``ilfd:spec:phase_error``,
+       ``ilfd:spec:iq_imbalance``, ``ilfd:spec:lock_low_edge`` and
+       ``ilfd:spec:lock_high_edge``.
    * - DR-4
      - Lock edges from slow ramps are 57 % too far out at 1 MHz/ns, and a
        ramp accurate to 10 % takes 82 min per corner.
@@ -158,9 +160,11 @@ below.
        inductance of every spiral pair is written as K elements into the
        extracted netlist.
      - In part. In the core's own wiring the differential I-Q capacitance
-       is 0.086 fF (``make budget`` at commit 34478b5, then
+       is 0.850 fF (``signoff extract signoff/ilfd.toml qvco_core``, then
        ``python -m dapsize.layout.iq_coupling
-       build/extracted/qvco_core.spice``). The test
+       build/extracted/qvco_core.spice``, at commit b7d7264). Eight
+       extractions of the same drawing give 0.850 fF each, although their
+       netlists are not identical. The test
        ``test_unequal_couplings_keep_their_side_and_sign`` holds the figures
        against a hand netlist.
        The Neumann sum of ``dapsize/coupling.py`` agrees with Maxwell's
@@ -168,7 +172,8 @@ below.
        first-cut spirals with I+ and I- on one diagonal the differential I-Q
        coupling is -0.0051 % against 0.50 % for one adjacent pair, and side
        by side it is 0.68 % (``tests/test_coupling.py``, and ``python -m
-       dapsize.coupling quad``). The phase-error budget of the predictor
+       dapsize.coupling quad inductor2 4 2.1 45 2`` with and without
+       ``--arrangement side``). The phase-error budget of the predictor
        carries the tank coupling as -k Q / m from the coupled-tank steady
        state, -1.1 deg for k = 0.1 % at Q 10 and m 0.5, and a neutralising
        capacitor of k C_node between same-sign outputs brings it under
@@ -249,9 +254,15 @@ are listed below.
      - high
      - The own extraction carries the self and mutual inductance of the
        spiral leads, output routes, VDD returns and the RFIN to node A line.
-     - Run ``route_l_tt``. 31 pH of route moves f0 at tt, VTUNE 0.6 V from
-       11.931 to 11.508 GHz, -3.55 % (formula -3.80 %). The case holds. The
-       rule stands in row ``scope:layout:extraction`` (step 9).
+     - Run ``route_l_tt`` at commit 031a4ed. 31 pH of route moves f0 at
+       tt, VTUNE 0.6 V from 11.862 to 11.451 GHz, -3.47 %. The deck's
+       formula for the node's L held against a fixed node C,
+       sqrt(398.8 / 429.7) - 1, gives -3.66 %. Before commit 031a4ed the
+       deck printed the rise of the period, +3.80 %, as a fall of f0. The
+       run's smaller shift is that of the spiral's oxide C at its m pin
+       (7.0 fF in effect of 451 fF at the node), which stays on the
+       spiral's side of the route. The case holds. The rule stands in row
+       ``scope:layout:extraction`` (step 9).
    * - SR-2
      - A second quadrature mode can ship, because a free run from one start
        cannot tell which sequence is stable.
@@ -264,17 +275,23 @@ are listed below.
      - The predicted margins of the other (Q-leading) mode agree with run A
        within 10 % at tt and ff at VTUNE 0, 0.6 and 1.2 V
        (``test_other_mode_against_run_a``). Runs ``quad_start_tt`` and
-       ``quad_start_ff`` (phased kicks of 72 fC,
-       60 ns). From the Q-leading start the core returns to the designed
-       Q-lagging sequence within 5 to 10 ns at tt (VTUNE 0 and 1.2 V) and ff
-       (VTUNE 0). At ff, VTUNE 1.2 V neither start reaches quadrature (347
-       and 192 deg). The free bench runs both starts at each corner and both
-       VTUNE ends in every ``signoff run`` and prints swing 0 unless all
-       four settle to the designed sequence, steady to 2 deg and 2 % over
-       the late window (*Free and quad benches*, Sections 2.3 and 4). On
-       the first hand sizing it prints 0 at ff, where neither start at
-       VTUNE 1.2 V settles, in row ``ilfd:spec:startup_swing/schematic``. A
-       start that stays in the other sequence prints swing 0
+       ``quad_start_ff`` at commit b7d7264 (phased kicks of 72 fC, 60 ns)
+       give the phase of Q against I at fixed times. From the Q-leading
+       start the core returns to within 2 deg of the designed Q-lagging
+       sequence between 5 and 10 ns at tt, VTUNE 0 (243.9 and 270.0 deg),
+       and between 10 and 20 ns at tt, VTUNE 1.2 V (257.6 and 271.6 deg)
+       and at ff, VTUNE 0 (253.7 and 269.5 deg). At ff, VTUNE 1.2 V neither
+       start reaches quadrature, and over 50 to 60 ns the phase reads
+       225.6 deg from the designed start and 331.4 deg from the other. The
+       free bench's late window, 25 to 30 ns, therefore begins at least
+       5 ns after the slowest return. The free bench runs both starts at
+       each corner and both VTUNE ends in every ``signoff run`` and prints
+       swing 0 unless all four settle to the designed sequence, steady to
+       2 deg and 2 % over the late window (*Free and quad benches*,
+       Sections 2.3 and 4). On the first hand sizing it prints 0 at ff,
+       where neither start at VTUNE 1.2 V settles, in row
+       ``ilfd:spec:startup_swing/schematic``. A start that stays in the
+       other sequence prints swing 0
        (``test_free_swing_is_zero_unless_both_starts_settle``).
    * - SR-3
      - Lock edges are extrapolated from Adler's relation instead of being
@@ -285,16 +302,29 @@ are listed below.
      - Not built yet. The rule stands in the lock-edge, range, phase-error
        and imbalance rows (step 7).
    * - SR-4
-     - ``cox=0`` drops the spiral's capacitance corner and substrate loss.
-     - low
+     - ``cox=0`` drops the spiral's capacitance corner and substrate loss,
+       so an extraction with a plain spiral capacitance misstates f0 and
+       the swing.
+     - high
      - The own extraction scales each spiral's capacitance by
        ``spiral_cscale`` and returns it through the model's substrate
        network.
-     - Runs ``cox_plain_tt`` and ``cox_plain_ss``. With the model's own 2.9 fF
-       per end the shift is -0.13 % (tt) and -0.11 % (ss) in f0 and +0.1 and
-       +0.4 mV in swing, so the case is not shown with the present model.
-       Magic's capacitance of a drawn spiral comes with step 2, and the rule
-       stands in row ``scope:layout:extraction``.
+     - Runs ``cox_plain_tt`` and ``cox_plain_ss`` at commit 031a4ed. The
+       model's oxide C is 13.24 fF per end at tt and 16.29 fF at ss,
+       returned through its substrate network. ``cox=0`` with the plain
+       13.24 fF per end at both corners moves f0 from 10.821 to 10.759 GHz
+       at tt (-0.57 %) and from 10.851 to 10.795 GHz at ss (-0.51 %), and
+       the swing by +0.4 mV (+0.2 %) and +1.8 mV (+1.2 %). Before commit
+       031a4ed the deck's plain C was the model's oxide C before the fringe
+       term of commit 122d334, 2.935 fF per end, and the run showed that
+       missing capacitance, not the case. The case is shown. A shift of
+       0.57 % in f0 is 44 % of the 1.3 % margin at the high band edge
+       (*First hand sizing*, Section 3.5), and at the input, about
+       250 MHz, it is six times the 40 MHz fixed-VTUNE lock range at tt
+       (*Predictor*, Section 4), so a band edge near its limit would read
+       as met on a failing design. The extraction keeps Magic's spiral
+       capacitance (DR-5), and the rule stands in row
+       ``scope:layout:extraction``.
    * - SR-5
      - ``buffer_offset``, the imbalance and the phase error are signed
        figures with only a maximum, so a negative value passes.
@@ -338,11 +368,13 @@ findings and their state are listed below.
        ``scope:layout:spirals_symmetry``.
    * - TR-2
      - The ratio of the two quadrature modes' margins does not separate held
-       from lost quadrature (first cut, run A: ratio 1.268 held at tt, 1.271
+       from lost quadrature (first cut, run A at commit b7d7264: ratios
+       1.269 and 1.273 held at tt, VTUNE 0.6 and 1.2 V, and 1.264 and 1.268
        lost at ff).
      - high
      - The constraint is the other mode's absolute margin at ff at both
-       VTUNE ends (1.15 on present data, to be refitted). The coupling phase
+       VTUNE ends (1.15 on run A at commit b7d7264, between the 1.13 held
+       at tt and the 1.27 lost at ff, to be refitted). The coupling phase
        shift is a sizing variable.
      - In part. ``dapsize/startup.py`` gives the other mode's absolute
        margin at every corner and VTUNE (ff: 1.13, 1.29 and 1.33 at VTUNE 0,
@@ -351,9 +383,10 @@ findings and their state are listed below.
        (``test_other_mode_against_run_a``,
        ``test_coupling_lag_favours_the_designed_mode``). The free bench
        shows the loss at ff and VTUNE 1.2 V, where neither start settles
-       although the predicted other-mode margin there is 1.33 (*Free and
-       quad benches*, Section 4). The refit of the threshold comes with step 6, row
-       ``scope:sizing:optimizer``.
+       and the predicted other-mode margin is 1.33 (*Free and quad
+       benches*, Section 4). The constraint has no code or test yet and
+       stands in row ``scope:model:startup`` until the re-sizing of step 6
+       refits it.
    * - TR-3
      - The plan's benches added to 8,580 ns, 96.5 min on 2 cores, past the
        specification's 60-minute CI limit.
@@ -379,7 +412,16 @@ findings and their state are listed below.
        saturates as they cut off (2.59 mA for the first cut's series form at
        tt, VTUNE 0.6 V, against 3.95 mA small-signal), under a bound of
        2 I_tail (``test_match_currents_against_ngspice``,
-       ``test_cap_just_past_the_limit``). Its lock range of the series form
+       ``test_cap_just_past_the_limit``). The bound acts only on a
+       small-signal current, as for the L-section's 7.96 mA at tt, VTUNE
+       0.6 V, whose large-signal current is 4.04 mA
+       (``test_cap_on_the_lsection_drive``). A quasi-static ngspice run of
+       the eight devices at the series form's drive gives 2.57 mA with VDS
+       and VSB held at their bias, as the model's law holds them
+       (``test_channel_current_with_vds_and_vsb_held_against_ngspice``),
+       and 2.90 mA with drains on VDD and bulk on VSS, 11 % above the model
+       (row ``tests:miss:channel_current_body_effect``, *Predictor*,
+       Section 2.5). Its lock range of the series form
        agrees with the transient run ``lock_fit`` (*Predictor*, Section 5),
        but it ranks the two forms the wrong way: the transient locks the
        L-section's stronger drive over a narrower range, as this finding
@@ -425,10 +467,12 @@ lock runs of the first hand sizing, found the three cases below.
        on the rc extraction.
      - In part. The least ratio is 11.2 at tt (run R1 of *RF paths of the
        drawn core*, Section 4), held in every test session by
-       ``test_drawn_core_meets_the_rf_path_budget``. On the rc extraction the
-       core oscillates at 10.400 GHz with 0.114 V, but 26 % below the
-       capacitance-only swing of 0.154 V, not within 10 % (*Simulation
-       budget*, run D), row ``ilfd:spec:startup_swing``.
+       ``test_drawn_core_meets_the_rf_path_budget``. Signoff's extraction is
+       not exactly repeatable. At commit b7d7264 six extractions read
+       11.245 three times and 11.753 three times (QP, VTUNE 0). On the rc
+       extraction the core oscillates at 10.400 GHz with 0.114 V, but 26 %
+       below the capacitance-only swing of 0.154 V, not within 10 %
+       (*Simulation budget*, run D), row ``ilfd:spec:startup_swing``.
    * - RR-2
      - 0 dBm through the first sizing's series match quenches the core at
        ss, VTUNE 0 V. The free-running swing of 0.144 V falls to 4 uV at 4

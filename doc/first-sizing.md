@@ -8,13 +8,18 @@ the scratch runs named in Section 8, finding 2. All figures are a first cut.
 The spiral model is a stated model and not a field solution, and the
 transistor figures come from schematic simulation only.
 
-The figures of runs S, A and F were taken on the spiral model as it stood
-before commit 122d334, which added a fringe term to the oxide C, and the same
-decks give them at commit ef13ce7. On the present model the frequencies,
-swings and margins of these decks come out lower. Run F gives f0 = 11.862 GHz
-instead of 11.931 GHz at tt and VTUNE 0.6 V, run A gives start-up margins
-0.02 to 0.03 lower, and run S gives the spiral figures of *Spiral model,
-coupling and the tank spiral*, Section 2.3.
+The figures of runs A and F were re-run at commit b7d7264 and replace those
+of the first cut, which were taken on the spiral model as it stood before
+commit 122d334. That commit added a fringe term to the model's oxide C, which
+rose from 2.9 fF to 13.24 fF at each end of the tank spiral at tt. The extra
+capacitance loads each output through the model's substrate network, so f0,
+the swing and the start-up margins of these decks came out lower. Run F moved
+from 11.931 to 11.862 GHz at tt and VTUNE 0.6 V, and the margins of run A
+fell by 0.01 to 0.03. The figures of run S were taken on the same earlier
+model, and the deck gives them at commit ef13ce7. At commit b7d7264 it gives
+the spiral figures of *Spiral model, coupling and the tank spiral*,
+Section 2.3. Runs N, P and V give the figures of this document at commit
+b7d7264.
 
 ## 1. Summary
 
@@ -22,10 +27,10 @@ In run F the first cut meets the tuning band at tt, the tuning span at every
 corner and the power limit at every corner, and quadrature holds at tt and
 ss.
 
-Two rows are not met. The start-up gm margin at ss is 1.12 to 1.36 over
+Two rows are not met. The start-up gm margin at ss is 1.10 to 1.33 over
 VTUNE in run A and 1.11 by hand at 10.9 GHz (Section 4.3), against the >= 2
 that *dapsize — design plan* asks for. The free-running swing of run F is
-0.16 to 0.30 V at the points in quadrature, and the startup_swing row asks
+0.14 to 0.29 V at the points in quadrature, and the startup_swing row asks
 for >= 0.3 V. Quadrature is also lost at ff for VTUNE >= 0.6 V (run F).
 
 All three shortfalls come from the tank. An `inductor2` whose 30 um frame fits
@@ -228,14 +233,18 @@ table below.
 | part | VTUNE 0 | VTUNE 0.6 | VTUNE 1.2 | source |
 |---|---|---|---|---|
 | varactor (sg13_lv_pmos 28u/0.5u, 14 f) | 162.7 | 68.2 | 50.4 fF | run V, small signal at 11.25 GHz |
-| core devices at the drain (M1 drain, M2 gate, M5 drain, M8 gate, Miller and quadrature shares) | 284.8 | 289.7 | 290.7 fF | Im(Y) of qvco_core at IP in the Q-lagging mode, less the varactor (run A) |
+| core devices at the drain (M1 drain, M2 gate, M5 drain, M8 gate, Miller and quadrature shares) | 283.6 | 288.4 | 289.3 fF | Im(Y) of qvco_core at IP in the Q-lagging mode, less the varactor (run A) |
 | fixed cap_cmim 6.1 x 6.1 um | 56.8 | 56.8 | 56.8 fF | 1.5 fF/um2 of area and 40 aF/um of edge (kit cap_typ, +-10 % at wcs and bcs) |
 | spiral oxide at the output end | 2.9 | 2.9 | 2.9 fF | run P |
 | next-stage load (bench) | 20 | 20 | 20 fF | *dapsize — design plan*, Section 1 |
-| total | 527 | 438 | 421 fF | |
+| total | 526 | 436 | 419 fF | |
 
-With 398.8 pH, the LC estimate gives 10.98 GHz at VTUNE 0 and 12.28 GHz at
-VTUNE 1.2. With the route it gives 10.57 and 11.84 GHz.
+With 398.8 pH, the LC estimate gives 10.99 GHz at VTUNE 0 and 12.31 GHz at
+VTUNE 1.2. With the route it gives 10.59 and 11.86 GHz. Note that the row of
+spiral oxide is run P's first-cut figure. The spiral model at commit b7d7264
+puts 13.24 fF at each end through its substrate network, about 7.0 fF in
+effect at 11.86 GHz (*Review table of dapsize*, row SR-1), so the LC
+estimate reads about 0.4 % high against the present model.
 
 ### 3.3 Varactor (run V)
 
@@ -267,20 +276,20 @@ The free-running frequencies of the schematic are listed in the table below
 
 | corner | f0 at VTUNE 0 | 0.6 | 1.2 V | span (input, x4) | estimate with route (/1.038) |
 |---|---|---|---|---|---|
-| tt | 10.874 | 11.931 | 12.182 GHz | 5.23 GHz | 10.48 to 11.74 GHz |
-| ff | 10.814 | 11.865* | 12.102* GHz | 5.15 GHz | |
-| ss | 10.911 | 11.951 | 12.200 GHz | 5.16 GHz | |
+| tt | 10.821 | 11.862 | 12.108 GHz | 5.15 GHz | 10.42 to 11.66 GHz |
+| ff | 10.768 | 11.811* | 12.062* GHz | 5.18 GHz | |
+| ss | 10.851 | 11.874 | 12.117 GHz | 5.07 GHz | |
 
 \* Not in quadrature (Section 8, finding 2).
 
-At tt the schematic covers 43.5 to 48.7 GHz at the input, and the estimate
-with the route covers 41.9 to 46.9 GHz. Both contain 44.1 to 46.05 GHz before
-any lock half-width is added. The margins are -1.4 % at the low edge
-(schematic) and +1.9 % at the high edge (with the route), which is thin
+At tt the schematic covers 43.3 to 48.4 GHz at the input, and the estimate
+with the route covers 41.7 to 46.7 GHz. Both contain 44.1 to 46.05 GHz before
+any lock half-width is added. The margins are -1.9 % at the low edge
+(schematic) and +1.3 % at the high edge (with the route), which is thin
 against the errors of the model.
 
 The span exceeds 5 GHz at every corner, against the 1.95 GHz of the span row.
-Most of the tuning lies between 0 and 0.6 V. KVCO is about 1.8 GHz/V there and
+Most of the tuning lies between 0 and 0.6 V. KVCO is about 1.7 GHz/V there and
 about 0.4 GHz/V above 0.6 V (run F). Note that this matters for the
 buffer_offset row (15 MHz).
 
@@ -325,13 +334,13 @@ margin is defined as in Section 4.1.
 
 | corner | VTUNE 0 | 0.6 | 1.2 V |
 |---|---|---|---|
-| tt | 1.22 (10.89 GHz) | 1.42 (11.98) | 1.47 (12.22) |
-| ff | 1.40 (10.84) | 1.64 (11.96) | 1.69 (12.20) |
-| ss | 1.12 (10.92) | 1.31 (11.98) | 1.36 (12.22) |
+| tt | 1.20 (10.84 GHz) | 1.40 (11.91) | 1.44 (12.15) |
+| ff | 1.38 (10.80) | 1.61 (11.89) | 1.66 (12.13) |
+| ss | 1.10 (10.85) | 1.29 (11.90) | 1.33 (12.14) |
 
 At the seven points where run F stays in quadrature, the small-signal f_osc
-is 0.05 to 0.42 % above the transient f0 of run F. At ff and VTUNE 0.6 and
-1.2 V, where run F is out of quadrature, it is 0.77 % above.
+is 0.04 to 0.40 % above the transient f0 of run F. At ff and VTUNE 0.6 and
+1.2 V, where run F is out of quadrature, it is 0.71 and 0.57 % above.
 
 A margin of 2 at ss would need gm_core >= 12.6 mS at 0.455 mA, which is
 gm/ID = 28. This is close to the weak-inversion limit of `sg13_lv_nmos` at
@@ -356,9 +365,9 @@ The tail current and power at each corner are listed in the table below.
 
 | corner | V(A) V | VGS(M10) V | I_tail mA (ratio) | DC power mW (run A) | free-running power mW, VTUNE 0 / 0.6 / 1.2 (run F) |
 |---|---|---|---|---|---|
-| tt | 0.658 | 0.681 | 2.787 (27.87) | 3.464 | 3.477 / 3.489 / 3.492 |
-| ff | 0.705 | 0.628 | 2.845 (28.45) | 3.534 | 3.558 / 3.572 / 3.573 |
-| ss | 0.609 | 0.737 | 2.729 (27.29) | 3.395 | 3.402 / 3.414 / 3.417 |
+| tt | 0.658 | 0.681 | 2.787 (27.87) | 3.464 | 3.476 / 3.488 / 3.491 |
+| ff | 0.705 | 0.628 | 2.845 (28.45) | 3.534 | 3.557 / 3.569 / 3.573 |
+| ss | 0.609 | 0.737 | 2.729 (27.29) | 3.395 | 3.401 / 3.412 / 3.415 |
 
 All powers include the IBIAS branch (1.2 V x 100 uA). The worst case is
 3.573 mW at ff and VTUNE 1.2, which is 2.4 % below 3.66 mW. A ratio of 28 is
@@ -382,7 +391,7 @@ are listed in the table below.
 | C1 (a DC block) | cap_cmim 17.35 x 17.35 um | X_C1 = 14.18 - 6.39 = 7.79 ohm, so C1 = 454 fF |
 
 With 0 dBm available (0.632 V open-circuit amplitude behind 50 ohm) at tt,
-run A gives Z_in = 3.95 + j0.01 ohm and |Gamma| = 0.85. The current into
+run A gives Z_in = 3.97 + j0.06 ohm and |Gamma| = 0.85. The current into
 RFIN has an amplitude of 11.7 mA, and node A sees 80 mV. At ff and ss the
 current is 11.8 and 11.7 mA.
 
@@ -434,13 +443,13 @@ The first cut leaves the following findings.
 
    | corner | VTUNE 0 | 0.6 | 1.2 V |
    |---|---|---|---|
-   | tt | 0.209 | 0.284 | 0.304 V |
-   | ss | 0.156 | 0.235 | 0.252 V |
+   | tt | 0.200 | 0.275 | 0.294 V |
+   | ss | 0.144 | 0.225 | 0.242 V |
 
-   The startup_swing row fails at tt for VTUNE 0 and 0.6, at ff for VTUNE 0
-   (0.283 V) and at every ss point. At ff the points at 0.6 and 1.2 V are out
+   The startup_swing row fails at every tt point, at ff for VTUNE 0
+   (0.277 V) and at every ss point. At ff the points at 0.6 and 1.2 V are out
    of quadrature. The gm margin at ss is 1.16 by hand at 11.25 GHz
-   (Section 4.3) and 1.12 to 1.36 in run A, against 2. About 1.9 x the Rp at
+   (Section 4.3) and 1.10 to 1.33 in run A, against 2. About 1.9 x the Rp at
    ss would be needed, that is >= 346 ohm for a margin of 2 with the present
    gm. Each of the options below is a decision for
    *dapsize — design plan*.
@@ -470,20 +479,24 @@ The first cut leaves the following findings.
 
    | run | wrong-mode margin (run A at m = 0.5) | result (run F at m = 0.5) |
    |---|---|---|
-   | tt, m = 0.5 | 0.97 / 1.12 / 1.15 | stable at 270 deg |
-   | ss, m = 0.5 | 0.89 / 1.02 / 1.05 | stable at 270 deg |
-   | ff, m = 0.5 | 1.12 / 1.29 / 1.33 | stable at VTUNE 0, and the phase wanders at 0.6 and 1.2 V (276 and 187 deg in the window) |
+   | tt, m = 0.5 | 0.96 / 1.10 / 1.13 | stable at 270 deg |
+   | ss, m = 0.5 | 0.87 / 1.00 / 1.03 | stable at 270 deg |
+   | ff, m = 0.5 | 1.11 / 1.27 / 1.31 | stable at VTUNE 0, and the phase wanders at 0.6 and 1.2 V (256 and 194 deg in the window) |
    | tt, m = 0.4 | 1.28 (0.6 V), 1.32 (1.2 V)* | stable at 0.6 V, and wobbles by +-3 deg at 1.2 V |
    | tt, m = 0.3 | not computed | wanders at VTUNE >= 0.6 V |
    | ff, m = 0.75 | 0.94 / 1.07 / 1.10* | stable, but swing drops to 0.12 to 0.29 V and ss VTUNE 0 does not start in 30 ns |
 
-   The rows at m = 0.5 are runs A and F as committed. The rows at m = 0.4,
+   The rows at m = 0.5 are runs A and F as committed, re-run at commit
+   b7d7264. Before the fringe term of commit 122d334 run A gave
+   1.12 / 1.29 / 1.33 at ff, and run F 276 and 187 deg. The rows at m = 0.4,
    0.3 and 0.75 are scratch runs of the decks of runs A and F, and of a 60 ns
    phase check, with the coupling width changed. No deck of these scratch
    runs is committed, so their figures cannot be repeated from Section 9.
 
    \* These scratch margins were taken before the 20 fF load was added to
-   run A, and they read about 0.04 high.
+   run A, and they read about 0.04 high. They were also taken before the
+   fringe term of commit 122d334, which lowers the margins of run A by 0.01
+   to 0.03.
 
    Quadrature held where the small-signal margin of the wrong mode was below
    about 1.25. This empirical rule conflicts with a margin of >= 2 for the
@@ -503,7 +516,7 @@ The first cut leaves the following findings.
    therefore add it. Case 1 of the second review in
    *Design review of the dapsize plan* raises the same point. Its run
    `route_l_tt` (*Review table of dapsize*, row SR-1) gives -3.55 % on the
-   spiral model before commit 122d334 and -3.47 % on the present model.
+   spiral model before commit 122d334 and -3.47 % at commit b7d7264.
 
 ## 9. Runs and commands
 
@@ -540,7 +553,7 @@ output. These are the totals of signoff's extraction printed by
 `python -m dapsize.layout.iq_coupling`. With this wiring, the budget run of
 *Simulation budget* (`make budget`, tt, VTUNE 0.6 V, the schematic tank)
 gives f0 = 11.003 GHz and a swing of 0.214 V, against 11.933 GHz and 0.285 V
-on the schematic. The frequency is 7.8 % lower, which is more than the 1.9 %
+on the schematic. The frequency is 7.8 % lower, which is more than the 1.3 %
 margin at the high band edge in Section 3.5. The split between varactor and
 fixed capacitor is therefore re-made on the capacitance of the layout in
 step 6 of the order of work, re-sizing on the chosen tank

@@ -105,11 +105,26 @@ At 4 f0 node A is mostly capacitive (about 480 fF against 50 mS in the first
 cut), so V_A is set by the match. The channels answer with their own law.
 Node A swings by V_A about the level where their mean current is I_tail,
 and the amplitude of their summed current at 4 f0 is the injected current
-i4 (dapsize.lockrange.channel_current). It saturates as the channels cut off,
-below about 1.6 I_tail, and a bound of INJECTION_CAP = 2 I_tail stays on it.
-This is the large-signal limit of design review finding TR-4. The series
-form's small-signal channel current is 3.95 mA at tt, VTUNE 0.6 V, and the
+i4 (dapsize.lockrange.channel_current). It saturates as the channels cut off
+and tends to 2 I_tail, the 4 f0 part of narrow pulses of mean I_tail, so the
+bound INJECTION_CAP = 2 I_tail only acts on a small-signal current. This is
+the large-signal limit of design review finding TR-4. The series form's
+small-signal channel current is 3.95 mA at tt, VTUNE 0.6 V, and the
 large-signal one 2.59 mA.
+
+The law holds VDS and VSB at their bias, so node A's swing acts through
+VGS alone. A quasi-static ngspice run of the eight devices at the series
+form's drive (`test_channel_current_against_ngspice`) gives 2.57 mA with
+VDS and VSB held, against the model's 2.58 mA, and 2.90 mA with drains on
+VDD and bulk on VSS, 11 % more, because gmb and gds add to gm (open item
+`tests:miss:channel_current_body_effect`). In a scratch run of the
+predictor, not committed, a source step taken as gss / gm = 1.165 gate
+steps brings the model to 2.91 mA, but it raises the predicted lock range
+of the series form at tt, VTUNE 0.6 V from 54 to 98 MHz, outside the 46.9
+to 54.7 MHz bracket of the transient run `lock_fit` (Section 5.2), since
+the turn of the tank current rises steeply near i4 = I_tail (0.38 deg at
+0.93 I_tail and 0.69 deg at 1.05 I_tail). The correction therefore waits
+for the lock bench's edges, on which the lock model is refitted.
 
 The injected current modulates the tail, I_tail (1 + (i4/I_tail) cos(4 wt + psi)),
 clipped where a channel current would reverse. The modulation turns the I
@@ -143,9 +158,12 @@ describing function. The derived terms are listed in the next table.
 | coupling ratio | m = gm(M5..M8) / gm(M1..M4) |
 | offset | 2 Q (f - f_r) / f_r = m |
 | Q penalty | phase slope Q / (1 + m^2), and \|Z\| = Rp / sqrt(1 + m^2) |
-| tank coupling k | phase error -k Q / m rad, cancelled by C_n = k C_node between same-sign outputs |
-| C mismatch | Q / (2 m^2) rad per unit of I-Q difference, current-limited pairs |
+| tank coupling k | phase error -k Q_L / m rad, cancelled by C_n = k C_node between same-sign outputs |
+| C mismatch | phase error Q_C / (2 m^2) rad and imbalance -(20 / ln 10) Q_C / m dB per unit of I-Q difference, current-limited pairs |
 | pair current mismatch | 1 / (2 m) rad per unit, core and coupling with opposite signs |
+
+Q_C = w C / G and Q_L = Rp / (w L) are taken at the operating frequency,
+about m / (2 Q) above the tank's resonance.
 
 The signed phase error is phi + 90 deg, positive when Q lags by less than
 90 deg. A positive k between same-sign outputs makes Q lag by more. The
@@ -174,6 +192,11 @@ lc, lb, substrate.
 The next table gives the predicted figures of the first hand sizing
 (`cells/ilfd_core/sizing.json`, series match), printed by `make predict`.
 The tank coupling and the coupling lag are zero, as in the schematic.
+Each corner's figures are picked from its three VTUNE points
+(dapsize.predict.picks): the least swing and fixed-VTUNE lock range, the
+greatest phase error budget and imbalance, the k error of greatest
+magnitude with its sign, f_low at VTUNE 0 and f_high at 1.2 V. A point that
+does not oscillate leaves the band and the quadrature figures empty.
 
 | figure | unit | tt | ff | ss |
 |---|---|---|---|---|
