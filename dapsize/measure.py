@@ -50,14 +50,15 @@ import math
 import os
 import re
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
+from . import spiral
+
 ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff" / "ilfd.limits.toml"
+LIMITS = spiral.LIMITS
 
 # a zero crossing counts as a cycle only past this swing
 HYSTERESIS_V = 0.01
@@ -179,11 +180,9 @@ def read_log(path: Path, names: tuple[str, ...]) -> dict[str, float]:
 def min_swing_v(limits: Path = LIMITS) -> float:
     """The specification's least swing, startup_swing's min."""
     try:
-        data = tomllib.loads(Path(limits).read_text())
-    except OSError as err:
-        raise MeasureError(f"{limits}: cannot read the specification ({err.strerror})") from None
-    except tomllib.TOMLDecodeError as err:
-        raise MeasureError(f"{limits}: not valid TOML ({err})") from None
+        data = spiral.specification(limits)
+    except spiral.SpiralError as err:
+        raise MeasureError(str(err)) from None
     for row in data.get("spec", []):
         if row.get("name") == "startup_swing" and "min" in row:
             return float(row["min"])

@@ -105,15 +105,19 @@ def _read_process(lib: Path) -> dict[str, float]:
     return found
 
 
-def corner_tables(limits: Path = LIMITS) -> list[dict]:
-    """The [[corner]] tables of the locked specification, as read."""
+def specification(limits: Path = LIMITS) -> dict:
+    """The locked specification, as read."""
     try:
-        data = tomllib.loads(Path(limits).read_text())
+        return tomllib.loads(Path(limits).read_text())
     except OSError as err:
         raise SpiralError(f"{limits}: cannot read the specification ({err.strerror})") from None
     except tomllib.TOMLDecodeError as err:
         raise SpiralError(f"{limits}: not valid TOML ({err})") from None
-    return data.get("corner", [])
+
+
+def corner_tables(limits: Path = LIMITS) -> list[dict]:
+    """The [[corner]] tables of the locked specification, as read."""
+    return specification(limits).get("corner", [])
 
 
 def corners(limits: Path = LIMITS) -> dict[str, dict[str, float]]:

@@ -455,3 +455,26 @@ def test_quad_bench_proves_a_real_lock(tmp_path):
     figures, proof = measure.quad_figures(run_bench(deck, "tt", tmp_path / "run"))
     assert proof.locked, proof.reason
     assert figures["phase_error_deg"] < 0.5 and figures["imbalance_db"] < 0.05
+
+
+# ----------------------------------------------------------------------
+# Specification's least swing
+# ----------------------------------------------------------------------
+
+def test_least_swing_is_the_specification_figure():
+    row = next(r for r in LIMITS["spec"] if r["name"] == "startup_swing")
+    assert measure.min_swing_v() == row["min"] == 0.3
+
+
+@pytest.mark.parametrize("text,match", [
+    (None, r"nothere\.toml: cannot read the specification"),
+    ('[[spec]\nname = "startup_swing"\n', r"limits\.toml: not valid TOML"),
+    ('[[spec]]\nname = "startup_swing"\nmax = 0.3\n', r"limits\.toml: no startup_swing row with a min"),
+])
+def test_missing_or_garbled_specification_fails(tmp_path, text, match):
+    path = tmp_path / ("nothere.toml" if text is None else "limits.toml")
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(measure.MeasureError, match=match):
+        measure.min_swing_v(path)
+

@@ -243,8 +243,9 @@ With 398.8 pH, the LC estimate gives 10.99 GHz at VTUNE 0 and 12.31 GHz at
 VTUNE 1.2. With the route it gives 10.59 and 11.86 GHz. Note that the row of
 spiral oxide is run P's first-cut figure. The spiral model at commit b7d7264
 puts 13.24 fF at each end through its substrate network, about 7.0 fF in
-effect at 11.86 GHz (*Review table of dapsize*, row SR-1), so the LC
-estimate reads about 0.4 % high against the present model.
+effect at 11.86 GHz (*Review table of dapsize*, row SR-1). The 4.1 fF
+more per output would lower the LC estimate by 0.4 % at VTUNE 0 and 0.5 %
+at VTUNE 1.2 V (hand figures on the totals above).
 
 ### 3.3 Varactor (run V)
 
