@@ -71,8 +71,10 @@ def render_qvco_core(sizing_path, root: Path = ROOT) -> str:
     if sz["cell"] != "qvco_core":
         raise sizing.SizingError(f"{sizing_path}: key 'cell' must be 'qvco_core' for this netlist")
     nd, pd = dummies(sz)
+    # a varactor drawn as the kit's RF cell is simulated in the model's RF form
+    var_rf = " rfmode=1" if sz["varactor"]["drawn_as"] == "rfpmos" else ""
     return _env().get_template("qvco_core.spice.j2").render(
-        source=_rel(sizing_path, root), nmos_dummies=nd, pmos_dummies=pd, **_groups(sz))
+        source=_rel(sizing_path, root), nmos_dummies=nd, pmos_dummies=pd, var_rf=var_rf, **_groups(sz))
 
 
 def render_ilfd_core(sizing_path, root: Path = ROOT) -> str:
@@ -101,9 +103,11 @@ RENDER = {"qvco_core": render_qvco_core, "ilfd_core": render_ilfd_core, "tank_sp
 
 # Bench decks: name -> (template, view, core netlist)
 BENCHES = {
-    "budget_schematic": ("budget.sp.j2", "schematic", "cells/qvco_core/qvco_core.spice"),
-    "budget_extracted": ("budget.sp.j2", "extracted", "build/extracted/qvco_core.spice"),
-    "budget_shorted": ("budget.sp.j2", "capacitance-only", "build/extracted/qvco_core.c.spice"),
+    "budget_schematic":        ("budget.sp.j2", "schematic", "cells/qvco_core/qvco_core.spice"),
+    "budget_extracted":        ("budget.sp.j2", "as-drawn rc", "build/extracted/qvco_core.drawn.spice"),
+    "budget_shorted":          ("budget.sp.j2", "as-drawn capacitance-only", "build/extracted/qvco_core.drawn.c.spice"),
+    "budget_finger_extracted": ("budget.sp.j2", "per-finger rc", "build/extracted/qvco_core.spice"),
+    "budget_finger_shorted":   ("budget.sp.j2", "per-finger capacitance-only", "build/extracted/qvco_core.c.spice"),
 }
 
 

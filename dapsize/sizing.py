@@ -63,6 +63,16 @@ FORMS = {"match_form": ("series", "lsection")}
 # Geometry keys of a spiral group
 SPIRAL_KEYS = {"w": "w_um", "s": "s_um", "d": "d_um", "nr_r": "nr_r"}
 
+# Drawing grid of a finger width, um
+FINGER_GRID_UM = 0.005
+
+# Optional keys of a group, with their choices and default: the kit PCell a
+# varactor is drawn as (pmos, or rfpmos, the kit's RF cell, which the netlist
+# then writes in the model's RF form, rfmode=1)
+OPTIONAL = {
+    "qvco_core": {"varactor": {"drawn_as": (("pmos", "rfpmos"), "pmos")}},
+}
+
 
 def _check_value(path: Path, key: str, value, kind):
     if kind is str:
@@ -83,6 +93,29 @@ def _check_value(path: Path, key: str, value, kind):
     elif value <= 0:
         raise SizingError(f"{path}: key '{key}' must be positive, found {value!r}")
     return value
+
+
+# A MOS group is one drawn device, written as one instance with its ng. A key
+# that would split it (m=, several instances) is refused, and so is a finger
+# width off the drawing grid, whose drawn width the netlist's w would miss.
+def _check_mos(path: Path, cell: str, group: str, entry: dict, out: dict) -> None:
+    optional = OPTIONAL.get(cell, {}).get(group, {})
+    extra = sorted(set(entry) - set(MOS) - set(optional))
+    if extra:
+        raise SizingError(f"{path}: key '{group}.{extra[0]}' is not a key of a MOS device "
+                          f"({', '.join(list(MOS) + list(optional))}): device '{group}' is drawn and written as "
+                          "one instance with its ng")
+    for key, (choices, default) in optional.items():
+        value = entry.get(key, default)
+        if value not in choices:
+            names = ", ".join(f"'{name}'" for name in choices)
+            raise SizingError(f"{path}: key '{group}.{key}' must be one of {names}, found {value!r}")
+        out[key] = value
+    finger = out["w_um"] / out["ng"]
+    if abs(finger / FINGER_GRID_UM - round(finger / FINGER_GRID_UM)) > 1e-6:
+        raise SizingError(f"{path}: keys '{group}.w_um' and '{group}.ng' give fingers of {finger:.6g} um, off the "
+                          f"{FINGER_GRID_UM * 1000:g} nm grid, so device '{group}' would be drawn wider or narrower "
+                          "than its netlist writes it")
 
 
 def _check_model(path: Path, cell: str, group: str, model: str) -> None:
@@ -115,8 +148,9 @@ def load(path) -> dict:
 
     Raises SizingError naming the file and the key for a missing file, bad
     JSON, an unknown cell, a missing key, a non-numeric or non-positive size,
-    a device group that names another kit device than the ones drawn, an
-    unknown form, or an inductor3 that the PCell cannot draw.
+    a device group that names another kit device than the ones drawn, a MOS
+    group with a key that would split it or a finger off the drawing grid,
+    an unknown form, or an inductor3 that the PCell cannot draw.
     """
     path = Path(path)
     if not path.is_file():
@@ -149,6 +183,8 @@ def load(path) -> dict:
             if key not in entry:
                 raise SizingError(f"{path}: key '{full}' is missing")
             out[group][key] = _check_value(path, full, entry[key], kind)
+        if spec is MOS:
+            _check_mos(path, cell, group, entry, out[group])
         model = out[group].get("model")
         if model is not None:
             _check_model(path, cell, group, model)

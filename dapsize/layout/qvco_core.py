@@ -103,6 +103,9 @@ class QvcoCore:
             g = sz[role]
             v[role] = ("nmos", tm.pcell_params("nmos", w=g["w_um"], l=g["l_um"], ng=g["ng"]))
         g = sz["varactor"]
+        if g.get("drawn_as", "pmos") != "pmos":
+            raise LayoutError(f"varactor: drawn_as '{g['drawn_as']}' is not drawn by this generator, which draws "
+                              "the varactor as the kit's pmos PCell")
         v["varactor"] = ("pmos", tm.pcell_params("pmos", w=g["w_um"], l=g["l_um"], ng=g["ng"]))
         trap = self.tech.data["kit"]["mos_finger_contacts"]
         for role in ("core", "coupling", "tail", "mirror", "varactor"):
