@@ -81,7 +81,7 @@ build/netlist/.rendered: $(VENV)/.installed $(SIZING) $(TEMPLATES) dapsize/netli
 
 # Never re-size and never rewrite a committed file in the tests, because
 # signoff holds the committed netlists equal to the ones in build/netlist/.
-test: build/netlist/.rendered gds extract build/extracted/qvco_core.spice gmid varactor
+test: build/netlist/.rendered gds extract build/extracted/qvco_core.spice build/extracted/qvco_core.drawn.spice gmid varactor
 	$(PY) -m pytest -q
 	signoff run signoff/ilfd.toml
 
@@ -97,25 +97,42 @@ build/extracted/qvco_core.spice: build/gds/qvco_core.gds cells/qvco_core/qvco_co
 build/extracted/qvco_core.c.spice: build/extracted/qvco_core.spice dapsize/rfpath.py
 	$(PY) -m dapsize.rfpath --shorted $@ $<
 
+# signoff's extractions with each finger written as its drawn device's share
+DRAWN_INPUTS := cells/qvco_core/qvco_core.spice dapsize/asdrawn.py dapsize/rfpath.py
+
+build/extracted/qvco_core.drawn.spice: build/extracted/qvco_core.spice $(DRAWN_INPUTS)
+	$(PY) -m dapsize.asdrawn -o $@ $< cells/qvco_core/qvco_core.spice
+
+build/extracted/qvco_core.drawn.c.spice: build/extracted/qvco_core.c.spice $(DRAWN_INPUTS)
+	$(PY) -m dapsize.asdrawn -o $@ $< cells/qvco_core/qvco_core.spice
+
 # own extraction, spirals as model devices
 build/extracted/tank_spiral.spice: build/gds/tank_spiral.gds cells/tank_spiral/tank_spiral.spice dapsize/extract.py dapsize/extract_spiral.tcl
 	$(PY) -m dapsize.extract tank_spiral
 
 extract: build/extracted/tank_spiral.spice
 
-# Cost per simulated ns, schematic then extraction
-# Run the two decks one after the other, one ngspice thread each, so that
-# neither run loads the other's timing.
-budget: build/netlist/.rendered build/extracted/qvco_core.spice build/extracted/qvco_core.c.spice
+# Cost per simulated ns of the schematic and of each extracted form
+# Run the decks one after the other, one ngspice thread each, so that no
+# run loads another's timing.
+BUDGET_VIEWS := schematic extracted shorted finger_extracted finger_shorted
+BUDGET_CORES := build/extracted/qvco_core.spice build/extracted/qvco_core.c.spice \
+                build/extracted/qvco_core.drawn.spice build/extracted/qvco_core.drawn.c.spice
+
+budget: build/netlist/.rendered $(BUDGET_CORES)
 	rm -rf build/budget && mkdir -p build/budget
 	{ cat $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit; \
 	  echo 'setcs sourcepath = ( $$sourcepath $(CURDIR) )'; } > build/budget/.spiceinit
-	for view in schematic extracted shorted; do \
+	for view in $(BUDGET_VIEWS); do \
 	  start=$$(date +%s.%N); \
 	  ( cd build/budget && OMP_NUM_THREADS=1 ngspice -b $(CURDIR)/benches/budget_$$view.sp > $$view.log 2>&1 ) || \
 	    { echo "budget: ngspice failed on benches/budget_$$view.sp, see build/budget/$$view.log" >&2; exit 1; }; \
 	  end=$$(date +%s.%N); \
 	  grep -E '^(f0_ghz|swing_[iq]_v) *=|Transient analysis time|Transient timepoints' build/budget/$$view.log | sed "s/^/$$view: /"; \
+	  awk -v view=$$view '/^sim_ns *=/ { ns = $$3 } /Transient analysis time/ { s = $$NF } \
+	    END { if (ns > 0 && s != "") printf "%s: seconds per simulated ns = %.2f\n", view, s / ns; \
+	          else { printf "budget: no transient time or length in build/budget/%s.log\n", view > "/dev/stderr"; exit 1 } }' \
+	    build/budget/$$view.log || exit 1; \
 	  echo "$$view: wall seconds = $$(echo "$$end - $$start" | bc)"; \
 	done
 

@@ -5,7 +5,10 @@
 
 Signoff's rc extraction splits each net into pieces named NET__labelNxtK
 (device terminals) and NET__labelNxnK, joined by resistors, and the bare
-net name is the pin. Each MOS finger is a line of its own. An NMOS finger
+net name is the pin. Each MOS finger is a line of its own, as signoff
+writes it or as its drawn device's share (dapsize.asdrawn: the whole
+device's w and ng with m = k / ng for k fingers at the same nodes, read as
+k fingers of w x m in all). An NMOS finger
 with its gate and one channel terminal on the outputs of one VCO is a core
 device, one with its gate on the other VCO's output a coupling device, and
 a PMOS finger with its gate on an output a varactor.
@@ -38,13 +41,16 @@ from pathlib import Path
 
 import numpy as np
 
-from . import gmid, lockrange, predict, quadrature, spiral, startup, varactor
+from . import gmid, lockrange, predict, quadrature, spiral, startup
 from .netlist import _rel
 from .spice import spice_number
 
 ROOT = Path(__file__).resolve().parent.parent
-NETLIST = ROOT / "build" / "extracted" / "qvco_core.spice"
-MAKE_TARGET = "make build/extracted/qvco_core.spice"
+NETLIST = ROOT / "build" / "extracted" / "qvco_core.drawn.spice"
+MAKE_TARGET = "make build/extracted/qvco_core.drawn.spice"
+
+# Largest departure of a device's ng x m from a whole number
+COUNT_TOL = 1e-9
 
 # Pins of qvco_core
 OUTPUTS = ("IP", "IM", "QP", "QM")
@@ -90,7 +96,7 @@ class Element:
 
 @dataclass(frozen=True)
 class Finger:
-    """One device line: nodes in the model's order, width in um with m applied."""
+    """One device line: nodes in the model's order, width in um and finger count with m applied."""
     name: str
     nodes: tuple[str, ...]
     model: str
@@ -98,6 +104,7 @@ class Finger:
     l_um: float
     count: int
     line: int
+    params: tuple[tuple[str, str], ...] = ()
 
 
 @dataclass
@@ -167,20 +174,29 @@ def _device(tokens: list[str], where: str, number: int) -> Finger:
             raise RfPathError(f"{where}: {model} '{name}' has no {key}=")
     w = _value(params["w"], where, f"{name} w", True)
     l = _value(params["l"], where, f"{name} l", True)
-    counts = []
-    for key in ("ng", "m"):
-        count = _value(params.get(key, "1"), where, f"{name} {key}", True)
-        if count != int(count):
-            raise RfPathError(f"{where}: {name} {key}={params[key]} is not a whole number")
-        counts.append(int(count))
-    return Finger(name, nodes, model, w * 1e6 * counts[1], l * 1e6, counts[0] * counts[1], number)
+    ng = _value(params.get("ng", "1"), where, f"{name} ng", True)
+    m = _value(params.get("m", "1"), where, f"{name} m", True)
+    if ng != int(ng):
+        raise RfPathError(f"{where}: {name} ng={params['ng']} is not a whole number")
+
+    # a share of a drawn device (m = k / ng) holds k fingers
+    count = ng * m
+    if abs(count - round(count)) > COUNT_TOL or round(count) < 1:
+        raise RfPathError(f"{where}: {name} ng={params.get('ng', '1')} m={params.get('m', '1')} holds "
+                          f"{count:.12g} fingers, not a whole number")
+    return Finger(name, nodes, model, w * 1e6 * m, l * 1e6, int(round(count)), number,
+                  tuple(reversed(params.items())))
 
 
-def read(path: Path) -> Netlist:
-    """The one subcircuit of an extracted netlist; RfPathError on any line it cannot read."""
+def read(path: Path, rc: bool = True, make: str = MAKE_TARGET) -> Netlist:
+    """The one subcircuit of a netlist; RfPathError on any line it cannot read.
+
+    rc asks for an rc extraction, with resistors. make names the command
+    that writes a missing file.
+    """
     path = Path(path)
     if not path.is_file():
-        raise RfPathError(f"{path}: no extracted netlist (run {MAKE_TARGET})")
+        raise RfPathError(f"{path}: no {'extracted netlist' if rc else 'netlist'} (run {make})")
     try:
         text = path.read_text()
     except (OSError, UnicodeDecodeError) as err:
@@ -235,7 +251,7 @@ def read(path: Path) -> Netlist:
         raise RfPathError(f"{path}: no .subckt")
     if not done:
         raise RfPathError(f"{path}: .subckt {netlist.cell} has no .ends")
-    if not netlist.resistors:
+    if rc and not netlist.resistors:
         raise RfPathError(f"{path}: no resistors; not an rc extraction")
     return netlist
 
@@ -505,6 +521,7 @@ class Result:
     netlist: str
     sizing: str
     corner: str
+    varactor: str
     resistance_ohm: dict[str, dict[tuple[str, str], dict[str, float]]]
     points: list[Point]
     verdict: Verdict
@@ -558,13 +575,12 @@ def measure(path: Path = NETLIST, sizing_path: Path = predict.SIZING,
     cor = predict.corner_of(d, CORNER, opt)
     points = []
     for vt in VTUNES_V:
-        node = predict.Node(d, cor.bias, cor.spec, vt, cor.kit, opt.var_tables)
+        node = predict.Node(d, cor.bias, cor.spec, vt, cor.kit, opt.var_tables, cor.pick)
         f0 = predict.at_vtune(d, cor, vt, opt, full=False)["f0_ghz"] * 1e9
         tank = node.tank_y(f0)
         if not tank.real > 0:
             raise RfPathError(f"tank at VTUNE {vt:g} V: Re Y {tank.real!r} S at {f0 / 1e9:.4g} GHz is not a loss")
-        var_c = varactor.lookup(cor.spec["process"], d.varactor["l_um"], vt, d.varactor["w_um"],
-                                opt.var_tables).c_f
+        var_c = node.c_var_f
         solve, branch = {}, {}
         for net in OUTPUTS:
             load = _loads([t for t in found if t.net == net], groups, cor.bias, var_c)
@@ -577,7 +593,8 @@ def measure(path: Path = NETLIST, sizing_path: Path = predict.SIZING,
 
     verdict = budget({(net, p.vtune_v): p.rp_solve_ohm[net] for p in points for net in OUTPUTS},
                      {p.vtune_v: p.tank_rp_ohm for p in points})
-    return Result(_rel(netlist.path), d.source, CORNER, resistance, points, verdict)
+    model = f"{opt.var_model} (C {cor.pick.c_model}, Q {' or '.join(cor.pick.q_models)})"
+    return Result(_rel(netlist.path), d.source, CORNER, model, resistance, points, verdict)
 
 
 # ----------------------------------------------------------------------
@@ -626,7 +643,8 @@ def shorted(path: Path) -> str:
 # ----------------------------------------------------------------------
 
 def table(result: Result, every: bool = False) -> str:
-    lines = [f"rf-path of {result.netlist}, sizing {result.sizing}, devices biased at {result.corner}", ""]
+    lines = [f"rf-path of {result.netlist}, sizing {result.sizing}, devices biased at {result.corner}, "
+             f"varactor model {result.varactor}", ""]
 
     # DC resistance
     labels = [f"{role} {pin}" for role, pin in GROUPS]
@@ -662,9 +680,12 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m dapsize.rfpath",
                                  description="RF-path resistance and loss of the extracted qvco_core")
     ap.add_argument("netlist", nargs="?", type=Path, default=NETLIST,
-                    help="signoff's rc extraction (default build/extracted/qvco_core.spice)")
+                    help="rc extraction of qvco_core, as drawn or per finger "
+                         "(default build/extracted/qvco_core.drawn.spice)")
     ap.add_argument("--sizing", type=Path, default=predict.SIZING, help="ilfd_core sizing file")
     ap.add_argument("--terminals", action="store_true", help="print every terminal's resistance too")
+    ap.add_argument("--varactor-model", choices=predict.VAR_MODELS, default="worse",
+                    help="varactor model of the tank and f0: the worse of the two (default), or one alone")
     ap.add_argument("--shorted", type=Path, metavar="OUT",
                     help="write the netlist with every resistance shorted to OUT, and measure nothing")
     args = ap.parse_args(argv)
@@ -678,7 +699,7 @@ def main(argv=None) -> int:
         args.shorted.write_text(text)
         return 0
     try:
-        result = measure(args.netlist, args.sizing)
+        result = measure(args.netlist, args.sizing, predict.Options(var_model=args.varactor_model))
     except (RfPathError, predict.PredictError, gmid.GmidError, startup.StartupError,
             lockrange.LockRangeError, quadrature.QuadratureError, spiral.SpiralError) as err:
         print(f"dapsize.rfpath: {err}", file=sys.stderr)

@@ -216,6 +216,29 @@ def test_bad_tank_or_match_form_names_file_and_key(project, edit, key, words):
 
 
 # ----------------------------------------------------------------------
+# Budget decks
+# ----------------------------------------------------------------------
+
+BUDGET_CORES = {
+    "budget_schematic":        "cells/qvco_core/qvco_core.spice",
+    "budget_extracted":        "build/extracted/qvco_core.drawn.spice",
+    "budget_shorted":          "build/extracted/qvco_core.drawn.c.spice",
+    "budget_finger_extracted": "build/extracted/qvco_core.spice",
+    "budget_finger_shorted":   "build/extracted/qvco_core.c.spice",
+}
+
+
+def test_budget_decks_include_their_core(project):
+    written = [p for p in netlist.write_all(root=project) if p.parent.name == "benches"]
+    assert sorted(p.stem for p in written) == sorted(BUDGET_CORES)
+    for path in written:
+        text = path.read_text()
+        assert text.splitlines()[2].startswith(f"* {path.name}  Cost per simulated ns, ")
+        assert re.findall(r"^\.include (\S+qvco_core\S*)$", text, re.M) == [BUDGET_CORES[path.stem]]
+        assert "print sim_ns" in text
+
+
+# ----------------------------------------------------------------------
 # Sizing file errors
 # ----------------------------------------------------------------------
 

@@ -13,7 +13,8 @@ from dapsize import predict, rfpath
 from dapsize.rfpath import RfPathError
 
 ROOT = Path(__file__).resolve().parent.parent
-DRAWN = ROOT / "build" / "extracted" / "qvco_core.spice"
+DRAWN = ROOT / "build" / "extracted" / "qvco_core.drawn.spice"
+FINGERS = ROOT / "build" / "extracted" / "qvco_core.spice"
 
 HEAD = ".subckt qvco_core VSS A VTUNE IBIAS IP IM QP QM"
 
@@ -73,6 +74,26 @@ def test_series_and_parallel_resistors_give_the_hand_figure(tmp_path):
     assert net.resistance("IP__t1") == pytest.approx(22.0, rel=1e-12)
     assert net.resistance("IP__t2") == pytest.approx(27.0, rel=1e-12)
     assert net.resistance("IP__t3") == pytest.approx(17.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("w, ng, m, fingers, w_um", [("100u", 40, "0.025", 1, 2.5),
+                                                      ("28u", 14, "0.2142857142857143", 3, 6.0),
+                                                      ("100u", 40, "1", 40, 100.0)])
+def test_share_reads_as_its_fingers(tmp_path, w, ng, m, fingers, w_um):
+    path = write(tmp_path, "R1 IP IP__t1 1", f"X1 IP__t1 IM A VSS sg13_lv_nmos w={w} l=0.13u ng={ng} m={m}")
+    (finger,) = rfpath.read(path).devices
+    assert (finger.count, finger.w_um) == (fingers, pytest.approx(w_um, rel=1e-12))
+
+
+@pytest.mark.parametrize("m, reads", [("0.0250000000001", True), ("0.02500000006", False)])
+def test_share_count_edge(tmp_path, m, reads):
+    # ng x m is 1 + 4e-12 and 1 + 2.4e-9, against a tolerance of 1e-9
+    path = write(tmp_path, "R1 IP IP__t1 1", f"X1 IP__t1 IM A VSS sg13_lv_nmos w=100u l=0.13u ng=40 m={m}")
+    if reads:
+        assert rfpath.read(path).devices[0].count == 1
+    else:
+        with pytest.raises(RfPathError, match=re.escape(f"{path} line 4: X1 ng=40 m={m} holds") + ".* not a whole"):
+            rfpath.read(path)
 
 
 def test_drain_is_the_channel_terminal_on_the_output(tmp_path):
@@ -237,7 +258,17 @@ def test_entry_fails_on_a_missing_netlist(tmp_path, capsys):
 # Drawn core
 # ----------------------------------------------------------------------
 
-def test_drawn_core_meets_the_rf_path_budget():
-    assert DRAWN.is_file(), f"{DRAWN} is missing (run make build/extracted/qvco_core.spice)"
-    result = rfpath.measure(DRAWN)
+@pytest.mark.parametrize("model", ["qs", "worse"])
+def test_drawn_core_meets_the_rf_path_budget(model):
+    # the tank, f0 and the varactor's load follow the predictor's varactor model
+    assert DRAWN.is_file(), f"{DRAWN} is missing (run make build/extracted/qvco_core.drawn.spice)"
+    result = rfpath.measure(DRAWN, opt=predict.Options(var_model=model))
     assert result.verdict.passes, rfpath.table(result)
+
+
+def test_shares_and_fingers_give_the_same_loss():
+    assert FINGERS.is_file(), f"{FINGERS} is missing (run make build/extracted/qvco_core.spice)"
+    drawn, fingers = rfpath.measure(DRAWN), rfpath.measure(FINGERS)
+    for a, b in zip(drawn.points, fingers.points):
+        for net in rfpath.OUTPUTS:
+            assert a.rp_solve_ohm[net] == pytest.approx(b.rp_solve_ohm[net], rel=1e-9)

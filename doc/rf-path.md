@@ -70,9 +70,12 @@ A, also for a second sizing with four core fingers.
 
 ## 3. Measurement
 
-`python -m dapsize.rfpath [NETLIST]` reads signoff's rc extraction
-(`build/extracted/qvco_core.spice` by default, made by `make
-build/extracted/qvco_core.spice`). It finds each finger's role from its nets
+`python -m dapsize.rfpath [NETLIST]` reads an rc extraction of the core. By
+default it reads signoff's rc extraction written as drawn
+(`build/extracted/qvco_core.drawn.spice`, made by `make
+build/extracted/qvco_core.drawn.spice`, Section 8), and it reads signoff's
+per-finger form (`build/extracted/qvco_core.spice`) as well. A share of a
+drawn device counts as ng x m fingers of w x m in all. It finds each finger's role from its nets
 (core, coupling, varactor), checks the fingers against the sizing and gives
 the following figures:
 
@@ -98,7 +101,8 @@ taken as a capacitor to AC ground. The entry exits 1 when the budget fails and
 
 `python -m dapsize.rfpath --shorted OUT` writes the extraction with every
 resistance shorted (each net one node, its wiring capacitance kept), which
-`make budget` simulates as the capacitance-only core.
+`make budget` simulates as the capacitance-only core, per finger and written
+as drawn (Section 8).
 
 ## 4. Results
 
@@ -129,6 +133,15 @@ The loss against the tank's Rp follows in the next table, in ohm, for run R1
 | 0 V | 2282 (67) | 2452 (63) | 2122 (68) | 2330 (65) | 11.25, QP |
 | 0.6 V | 3001 (78) | 3490 (74) | 2797 (79) | 3203 (76) | 12.50, QP |
 | 1.2 V | 3113 (81) | 3637 (76) | 2911 (82) | 3315 (78) | 12.55, QP |
+
+Runs R0 and R1 took the varactor's C and loss from the kit's quasi-static
+model. `python -m dapsize.rfpath` now takes the varactor under the worse of
+the kit's two MOS models, as the predictor does (*Predictor*, Section 2.7).
+For the first sizing that is the RF form, whose varactor keeps about 30 fF
+at a Q of 2 to 3: f0 rises to 12.30 to 12.42 GHz, the tank's Rp falls to
+203 to 204 ohm, and the least ratio on the drawing of R1 is 14.67 (QP,
+VTUNE 1.2 V, run R3 at HEAD). `--varactor-model qs` gives the figures of
+the tables above, and the tests hold the budget under both models.
 
 Repeated extractions of one GDS are not identical. In seven runs of `signoff
 extract signoff/ilfd.toml qvco_core` on the same drawing, each with 3261
@@ -226,5 +239,182 @@ The measurement is product code with tests in `tests/test_rfpath.py`:
   the net;
 - the shorted netlist keeps the ports, devices and wiring capacitors of a hand
   netlist, and a garbled one fails;
-- the drawn core meets the budget, on signoff's rc extraction, in every test
-  session.
+- a share of a drawn device reads as ng x m fingers of w x m in all, and a
+  count 4e-12 from a whole number reads where one 2.4e-9 away fails;
+- the drawn core meets the budget, on signoff's rc extraction written as
+  drawn, in every test session, and the as-drawn and per-finger forms give the
+  same Rp_eq within 1e-9.
+
+## 8. Devices as drawn
+
+### 8.1 Rewrite
+
+signoff's extraction writes every MOS finger as a device of its own (w=2.5u
+for a core finger, no ng, with ad, as, pd and ps, and pre_layout=0). The
+kit's model reads single fingers differently from one instance with ng
+(*dapsize — design plan*, Section 3, Device models, rule 1), so figures
+simulated on that form carry the model's error as well as the wiring.
+`python -m dapsize.asdrawn -o OUT [EXTRACTION [SCHEMATIC]]` writes each finger
+as its drawn device's share, which the model reads exactly as one ng-th of
+the whole device.
+
+The drawn devices are the MOS lines of the rendered schematic
+`cells/qvco_core/qvco_core.spice`. A finger belongs to the drawn device with
+its model, L, finger width, gate net, body net and unordered pair of drain
+and source nets, the net being the part of a node's name before the first
+`__`. Net names are compared without case, because the extraction writes
+internal nets in lower case (the schematic's NB is nb). Fingers of two
+devices that share a gate but not a drain therefore stay apart. Where
+several drawn devices have one signature (the dummies, every terminal on VSS
+or on VTUNE), their fingers are dealt among them in the extraction's order,
+ng each.
+
+Each finger is written as `Xname d g s b model w=W l=L ng=NG m=1/NG
+pre_layout=1` at its own nodes, where W and NG are the whole device's. Its
+drain is placed on the drawn drain's net, because the kit's model gives the
+drain and source of an even-ng device different junction areas. ad, as, pd
+and ps are dropped, so that the model computes them for the whole device.
+Fingers of one device at the same nodes merge into one line with m = k/NG,
+written to 16 digits. A share copies the drawn device's other instance
+parameters, such as rfmode. Resistors, capacitors and the other devices pass
+unchanged. The first line names the command and both inputs.
+
+The rewrite fails, naming the file and line, on a missing or unreadable file,
+a line it cannot read, a finger that matches no drawn device, a drawn device
+whose finger count is not its ng, a drawn device without fingers, and a
+schematic device written with m other than 1. It reads both netlists with the
+reader of `dapsize.rfpath`, which counts a share as ng x m fingers of w x m
+in all.
+
+The Make targets are given in the next table. Both are rewritten whenever
+signoff's extraction, the schematic, the rewrite or its reader changes. signoff's own
+per-finger files stay as they are.
+
+| target | made from | device lines |
+|---|---|---|
+| `build/extracted/qvco_core.drawn.spice` | `build/extracted/qvco_core.spice` (rc) | 285 MOS shares, from 329 fingers |
+| `build/extracted/qvco_core.drawn.c.spice` | `build/extracted/qvco_core.c.spice` (capacitance-only) | 18 MOS, one per drawn device, m=1 |
+
+In the rc form only the varactor fingers that Magic joins at one node set
+merge, so most lines stay one finger each. In the capacitance-only form every
+finger of a device lies on the same nets, so each device is one instance
+with m=1, as in the schematic.
+
+`python -m dapsize.rfpath` gives the same figures on the as-drawn and the
+per-finger rc extraction, to the last printed digit, because it splits each
+device's load by width (run R2, `python -m dapsize.rfpath` on
+`build/extracted/qvco_core.drawn.spice` and on
+`build/extracted/qvco_core.spice`, at HEAD). The least ratio is 11.245, QP,
+VTUNE 0, as in run R1.
+
+### 8.2 pre_layout of the shares
+
+`pre_layout=1` stands on schematics, and `pre_layout=0` only on an
+extraction shown to carry what it removes (*dapsize — design plan*, Section
+3, rule 2). Run P shows it on M1 (w 100 um, L 0.13 um, ng 40, tt, gate and
+drain at 1.2 V, source at the predictor's node A of 0.658 V, 11.25 GHz,
+quasi-static). The model figures come from the gate current of one copy per
+driven terminal. The extraction's figures come from Magic's extraction of the
+kit's `nmos` PCell of the same size alone, with the kit's magicrc and
+`ext2spice cthresh 0`. They sum the capacitors from the gates to the
+diffusion stripes. Counted from one end, the even stripes (both outer ones
+among them) are the source and the odd ones the drain, as the kit's model
+places them for an even ng.
+
+The results are given in the next table, in fF.
+
+| figure | pre_layout=1 | pre_layout=0 | removed | Magic, PCell alone |
+|---|---|---|---|---|
+| Cgg | 106.77 | 73.49 | 33.29 | 1.19 (to drain and source) |
+| Cgd | 41.11 | 28.69 | 12.42 | 0.60 |
+| Cgs | 61.25 | 41.92 | 19.33 | 0.60 |
+
+Run P is `.venv/bin/python benches/review/pre_layout_m1.py --out DIR`, at
+HEAD. pre_layout=0 removes 33 fF of M1's Cgg, and Magic carries 1.2 fF of it,
+about 4 %. The wiring that the generator draws to the fingers (gate straps,
+drain stacks, buses) is in the extraction in either case, and it is no part
+of the device's overlap. The shares are therefore written with
+`pre_layout=1`. signoff's per-finger lines keep the pre_layout=0 that signoff
+writes, so they lack about 33 fF per M1-sized device.
+
+### 8.3 Results
+
+Run W is each budget deck run alone by ngspice with one thread, at most two
+at a time, in a scratch folder set up as `make budget` sets up
+`build/budget/`, on signoff's extraction of the GDS drawn at HEAD. The decks
+marked * are scratch copies of a committed deck whose include names a variant
+of the netlist: the as-drawn netlists written by `python -m dapsize.asdrawn
+--pre-layout 0`, and signoff's fingers with pre_layout=1. The swing is the
+peak of the differential output over 25 to 30 ns, f0 is taken over 100
+cycles, and the cost is ngspice's transient time over the 30 simulated ns.
+Other simulations shared the machine throughout.
+
+The results at tt and VTUNE 0.6 V are given in the next table.
+
+| deck | core | pre_layout | f0 GHz | swing I / Q V | s per ns | plan's figures |
+|---|---|---|---|---|---|---|
+| budget_schematic | schematic | 1 | 11.863 | 0.275 / 0.275 | 0.25 | 11.863 GHz, 0.275 V |
+| budget_finger_extracted | per finger, rc | 0 | 10.400 | 0.114 / 0.114 | 15.8 | 10.400 GHz, 0.114 V |
+| budget_finger_shorted | per finger, capacitance-only | 0 | 10.412 | 0.154 / 0.155 | 4.09 | 10.41 GHz, 0.154 V |
+| budget_extracted | as drawn, rc | 1 | 10.636 | 0.154 / 0.154 | 9.68 | |
+| budget_shorted | as drawn, capacitance-only | 1 | 10.640 | 0.185 / 0.185 | 0.24 | 10.64 GHz, 0.184 V |
+| budget_extracted * | as drawn, rc | 0 | 11.734 | 0.249 / 0.249 | 9.93 | 11.73 GHz, 0.248 V |
+| budget_shorted * | as drawn, capacitance-only | 0 | 11.733 | 0.270 / 0.271 | 0.27 | 11.73 GHz, 0.269 V |
+| budget_finger_shorted * | per finger, capacitance-only | 1 | no oscillation | 0.8 nV / 0.8 nV | 2.87 | |
+| budget_finger_extracted * | per finger, rc | 1 | no oscillation | -24 uV / -26 uV | 8.85 | |
+
+Every figure of the plan is reproduced. The swing of a run that does not
+oscillate is the settled offset between the outputs, and no f0 is measured.
+
+The extraction's f0 falls from the schematic's 11.863 GHz to 10.412 GHz per
+finger (capacitance-only), by 1.451 GHz. Written as drawn at pre_layout=1, the
+capacitance-only core differs from the schematic only by its wiring, and it
+gives 10.640 GHz. The wiring therefore accounts for 1.223 GHz, 84 % of the
+fall. The other 0.228 GHz is the per-finger form and signoff's pre_layout=0
+together, which pull in opposite directions. At pre_layout=0 the per-finger
+form lowers f0 from 11.733 to 10.412 GHz (1.321 GHz), while pre_layout=0
+raises the as-drawn f0 from 10.640 to 11.733 GHz (1.093 GHz). At pre_layout=1
+the per-finger form does not oscillate, in either extraction. The reading that
+most of the fall is the per-finger form holds only against a merged netlist
+at pre_layout=0, which Section 8.2 does not allow. The swing follows: 0.185 V
+as drawn, 0.154 V per finger and 0.275 V on the schematic.
+
+With the wiring resistance, the as-drawn core gives 10.636 GHz and 0.154 V,
+17 % below its capacitance-only swing, where per finger the rc swing is 26 %
+below (0.114 against 0.154 V). The resistance moves f0 by 4 and 12 MHz.
+
+The shares also cut the cost. Written as drawn, the capacitance-only core
+costs 0.24 s per ns, as the schematic does and within the 1.35 s per ns of
+the bench budget (*Simulation budget*, Section 4), against 4.09 s per
+finger. The rc form keeps a line for every finger's node set (285 shares)
+and its 3261 resistors. It costs 0.61 to 0.63 times the per-finger rc form
+in two pairs of runs made side by side: run W (290.3 against 474.6 s of
+transient time) and run W2, the same two decks alone (332.6 against
+532.0 s, 11.1 against 17.7 s per ns). The rc extraction written as drawn is
+therefore still far above the bench budget.
+
+### 8.4 Checks
+
+The rewrite is product code with tests in `tests/test_asdrawn.py`:
+
+- four single fingers of a hand netlist, two with drain and source swapped,
+  become four shares of one device of ng 4 and four times the width, each
+  with its drain on the drawn drain's net;
+- fingers of two devices that share a gate but not a drain go to their own
+  devices;
+- the fingers of two dummies of one signature are dealt as two devices of
+  ng 1;
+- the capacitance-only form gives one line per device with m=1, fingers at
+  one node set merge with m = k/ng, and wiring and other devices pass in
+  place;
+- m of an ng 14 and an ng 28 device reads back within 1e-12 of 1/ng, and a
+  share keeps the drawn device's rfmode=1;
+- a missing or garbled extraction, a finger of no drawn device, a drawn
+  device one finger short, a drawn device without fingers and a schematic
+  device split by m each fail, naming the file and line;
+- signoff's rc extraction of the drawn core rewrites with every device's
+  share count equal to its ng and its widths summing to its w;
+- in one ngspice run, M1's 40 shares with their nodes joined against the
+  instance (w=100u l=0.13u ng=40) at its tt bias give the same Cgg at
+  11.25 GHz and the same drain current within 0.1 % (106.77 fF and 0.4648 mA
+  both, to 1e-10), where the 40 single fingers give 145.61 fF.
