@@ -324,6 +324,55 @@ def _series_rc(r: float, c: float, w: float) -> complex:
     return 1 / (r + 1 / (1j * w * c))
 
 
+# ----------------------------------------------------------------------
+# Varactor model
+# ----------------------------------------------------------------------
+
+# How the varactor's model is chosen: the worse of the two, or one alone
+VAR_MODELS = ("worse",) + tuple(varactor.MODEL_NAMES)
+VAR_FORM = "direct"
+
+
+@dataclass(frozen=True)
+class VarPick:
+    """The varactor's models at one corner: C from one, Q the least of the others at each VTUNE."""
+    c_model: str
+    q_models: tuple[str, ...]
+
+
+def _var(d: Design, process: str, vtune: float, tables: Path | None, model: str) -> varactor.Varactor:
+    g = d.varactor
+    return varactor.lookup(process, g["l_um"], vtune, g["w_um"], tables, form=VAR_FORM, model=model,
+                           finger_um=g["w_um"] / g["ng"])
+
+
+def var_pick(d: Design, process: str, tables: Path | None, how: str = "worse") -> VarPick:
+    """The varactor's models at one corner.
+
+    A varactor drawn as the kit's RF cell takes the RF form alone. Otherwise
+    the worse of the two models: C from the one whose C moves less from
+    VTUNE 0 to 1.2 V (the narrower tuning range), and at each VTUNE the
+    lower Q of the two. how names one model instead of the worse.
+    """
+    if how not in VAR_MODELS:
+        raise PredictError(f"varactor model '{how}' is not one of {', '.join(VAR_MODELS)}")
+    if d.varactor.get("drawn_as") == "rfpmos":
+        return VarPick("rf", ("rf",))
+    if how != "worse":
+        return VarPick(how, (how,))
+    ends = (VTUNES_V[0], VTUNES_V[-1])
+    span = {m: abs(_var(d, process, ends[1], tables, m).c_f - _var(d, process, ends[0], tables, m).c_f)
+            for m in varactor.MODEL_NAMES}
+    return VarPick(min(varactor.MODEL_NAMES, key=lambda m: (span[m], m)), tuple(varactor.MODEL_NAMES))
+
+
+def var_at(d: Design, process: str, vtune: float, tables: Path | None, pick: VarPick) -> tuple[varactor.Varactor, str]:
+    """The varactor's C, G and Q at one VTUNE under a pick, and the model whose Q it carries."""
+    c_f = _var(d, process, vtune, tables, pick.c_model).c_f
+    q, model = min((_var(d, process, vtune, tables, m).q, m) for m in pick.q_models)
+    return varactor.Varactor(c_f, 2 * math.pi * varactor.FREQ_HZ * c_f / q, q), model
+
+
 @dataclass
 class Node:
     """One output node at one VTUNE, in the differential mode."""
@@ -333,14 +382,15 @@ class Node:
     vtune: float
     kit: dict
     var_tables: Path | None = None
+    pick: VarPick = VarPick("qs", ("qs",))
     c_fix_f: float = field(init=False)
     c_var_f: float = field(init=False)
     g_var_s: float = field(init=False)
+    q_model: str = field(init=False)
 
     def __post_init__(self):
         self.c_fix_f = _cmim_f(self.d.tank_c, self.kit)
-        v = varactor.lookup(self.corner["process"], self.d.varactor["l_um"], self.vtune,
-                            self.d.varactor["w_um"], self.var_tables)
+        v, self.q_model = var_at(self.d, self.corner["process"], self.vtune, self.var_tables, self.pick)
         self.c_var_f, self.g_var_s = v.c_f, v.g_s
         core, cp = self.b.core, self.b.coupling
         self.c_dev_f = core.cdd_f + core.cdg_f + core.cgg_f + core.cgd_f + cp.cdd_f + cp.cgg_f
@@ -410,6 +460,7 @@ class Options:
     c_neutral_f: float = 0.0
     gmid_tables: Path | None = None
     var_tables: Path | None = None
+    var_model: str = "worse"
 
 
 def _pair_fn(vov: float, i_dc: float):
@@ -446,6 +497,7 @@ class Corner:
     kit: dict
     bias: Bias
     curve: lockrange.Curve
+    pick: VarPick
 
 
 # Passes of swing and frequency
@@ -465,9 +517,9 @@ def free_running(node: Node, cor: Corner) -> tuple[float, float]:
 def at_vtune(d: Design, cor: Corner, vtune: float, opt: Options, full: bool = True) -> dict:
     """Figures of one corner at one VTUNE; f0 alone unless full."""
     b = cor.bias
-    node = Node(d, b, cor.spec, vtune, cor.kit, opt.var_tables)
+    node = Node(d, b, cor.spec, vtune, cor.kit, opt.var_tables, cor.pick)
     f0, swing = free_running(node, cor)
-    out = {"f0_ghz": f0 / 1e9}
+    out = {"f0_ghz": f0 / 1e9, "varactor_q_model": node.q_model}
     if not full:
         return out
 
@@ -516,17 +568,16 @@ def at_vtune(d: Design, cor: Corner, vtune: float, opt: Options, full: bool = Tr
         "phase_k_deg": state.phase_error_deg,
         "sensitivities": quadrature.sensitivities(tank, opt.theta_deg),
         "c_node_f": c,
-        "dc_dv_f": _varactor_slope(d, cor.spec, vtune, opt.var_tables),
+        "dc_dv_f": _varactor_slope(d, cor.spec, vtune, opt.var_tables, cor.pick),
     })
     return out
 
 
-def _varactor_slope(d: Design, corner: dict, vtune: float, tables: Path | None) -> float:
+def _varactor_slope(d: Design, corner: dict, vtune: float, tables: Path | None, pick: VarPick) -> float:
     """|dC/dVTUNE| of one varactor, by the table's neighbouring points."""
     step = 0.025
     low, high = max(0.0, vtune - step), min(1.2, vtune + step)
-    c = [varactor.lookup(corner["process"], d.varactor["l_um"], v, d.varactor["w_um"], tables).c_f
-         for v in (low, high)]
+    c = [_var(d, corner["process"], v, tables, pick.c_model).c_f for v in (low, high)]
     return abs(c[1] - c[0]) / (high - low)
 
 
@@ -540,7 +591,8 @@ def corner_of(d: Design, name: str, opt: Options, limits: Path = LIMITS) -> Corn
     b = bias(d, corner["process"], corner["vdd_v"], opt.gmid_tables)
     device_law = law(d.core, corner["process"], b, corner["vdd_v"], opt.gmid_tables)
     m_width = d.coupling["w_um"] / d.core["w_um"]
-    return Corner(name, corner, kit, b, lockrange.curve(m_width, device_law, math.radians(opt.theta_deg)))
+    pick = var_pick(d, corner["process"], opt.var_tables, opt.var_model)
+    return Corner(name, corner, kit, b, lockrange.curve(m_width, device_law, math.radians(opt.theta_deg)), pick)
 
 
 def predict_corner(d: Design, name: str, opt: Options, limits: Path = LIMITS) -> dict:
@@ -572,6 +624,7 @@ def predict_corner(d: Design, name: str, opt: Options, limits: Path = LIMITS) ->
         "gm_coupling_ms": b.coupling.gm_s * 1e3,
         "gm_id_core": b.core.gm_s / b.core.id_a,
         "kvco_ghz_v": (f_plus - f_minus) / (2 * KVCO_STEP_V),
+        "varactor_c_model": cor.pick.c_model,
         "vtune": {f"{vt:g}": p for vt, p in points.items()},
     } | picks(points, sigmas)
 
@@ -603,7 +656,9 @@ def phase_budget(point: dict) -> float:
 def picks(points: dict[float, dict], sigmas: dict[float, dict] | None = None) -> dict:
     """The corner's figures picked from its VTUNE points, whatever their order.
 
-    f_low is taken at the lowest VTUNE and f_high at the highest. The swing
+    f_low is taken at the lowest VTUNE and f_high at the highest, and the
+    tuned range is 0 where f_high lies below f_low (tuning of the wrong
+    sign leaves no band that rises with VTUNE). The swing
     and the fixed-VTUNE lock range are the least over the points, the phase
     budget and the imbalance the greatest, and the k error is the signed
     figure of greatest magnitude. sigma_rel is that of the point of
@@ -619,7 +674,7 @@ def picks(points: dict[float, dict], sigmas: dict[float, dict] | None = None) ->
     out = {
         "f_low_ghz": f_low,
         "f_high_ghz": f_high,
-        "range_tuned_ghz": f_high - f_low if every and None not in (f_low, f_high) else None,
+        "range_tuned_ghz": max(f_high - f_low, 0.0) if every and None not in (f_low, f_high) else None,
         "range_fixed_mhz": min(ranges) if None not in ranges else None,
         "swing_v": min(points[vt]["swing_v"] for vt in order),
         "phase_k_deg": None,
@@ -644,7 +699,7 @@ def predict(d: Design, opt: Options | None = None, names: tuple[str, ...] | None
     opt = opt or Options()
     names = names or tuple(corners(limits))
     return {"sizing": d.source, "theta_deg": opt.theta_deg, "k_iq": opt.k_iq,
-            "c_neutral_ff": opt.c_neutral_f * 1e15,
+            "c_neutral_ff": opt.c_neutral_f * 1e15, "varactor_model": opt.var_model,
             "corners": {n: predict_corner(d, n, opt, limits) for n in names}}
 
 
@@ -657,6 +712,8 @@ def _fmt(value, spec: str) -> str:
 
 
 ROWS = [
+    ("varactor C model; Q model per VTUNE", "", lambda c: c["varactor_c_model"] + "; " + " / ".join(
+        c["vtune"][v]["varactor_q_model"] for v in ("0", "0.6", "1.2"))),
     ("f0 at VTUNE 0 / 0.6 / 1.2 V", "GHz", lambda c: " / ".join(_fmt(c["vtune"][v]["f0_ghz"], ".3f") for v in ("0", "0.6", "1.2"))),
     ("KVCO at 0.6 V", "GHz/V", lambda c: _fmt(c["kvco_ghz_v"], ".3f")),
     ("power", "mW", lambda c: _fmt(c["power_mw"], ".3f")),
@@ -678,7 +735,8 @@ def table(result: dict) -> str:
     names = list(result["corners"])
     head = f"{'figure':<36} {'unit':<6}" + "".join(f" {n:>26}" for n in names)
     lines = [f"predicted figures of {result['sizing']} (theta {result['theta_deg']:g} deg, "
-             f"tank k {result['k_iq']:g}, neutralising C {result['c_neutral_ff']:g} fF)", head, "-" * len(head)]
+             f"tank k {result['k_iq']:g}, neutralising C {result['c_neutral_ff']:g} fF, "
+             f"varactor model {result['varactor_model']})", head, "-" * len(head)]
     for label, unit, get in ROWS:
         lines.append(f"{label:<36} {unit:<6}" + "".join(f" {get(result['corners'][n]):>26}" for n in names))
     return "\n".join(lines)
@@ -704,9 +762,11 @@ def main(argv=None) -> int:
     ap.add_argument("--k-iq", type=float, default=0.0, help="differential I-Q coupling of the tanks")
     ap.add_argument("--c-neutral-ff", type=float, default=0.0,
                     help="neutralising C between same-sign outputs, fF (negative: IP-QM)")
+    ap.add_argument("--varactor-model", choices=VAR_MODELS, default="worse",
+                    help="varactor model: the worse of the two (default), or one alone")
     ap.add_argument("--json", action="store_true", help="print JSON instead of the table")
     args = ap.parse_args(argv)
-    opt = Options(args.theta_deg, args.k_iq, args.c_neutral_ff * 1e-15)
+    opt = Options(args.theta_deg, args.k_iq, args.c_neutral_ff * 1e-15, var_model=args.varactor_model)
     try:
         start = time.perf_counter()
         result = predict(design(args.sizing), opt, tuple(args.corner) if args.corner else None)

@@ -42,9 +42,9 @@ def circle_turn(r):
 
 @pytest.fixture(scope="module")
 def tt():
-    """The first sizing and the predictor's set-up of corner tt."""
+    """The first sizing and the predictor's quasi-static set-up of corner tt, as its runs were made."""
     d = predict.design()
-    return d, predict.corner_of(d, "tt", predict.Options())
+    return d, predict.corner_of(d, "tt", predict.Options(var_model="qs"))
 
 
 # ----------------------------------------------------------------------
@@ -347,7 +347,7 @@ def test_cap_on_the_lsection_drive(tt):
     d, cor = tt
     lsec = dataclasses.replace(d, match_form="lsection",
                                match_c={"model": "cap_cmim", "w_um": 17.95, "l_um": 17.95})
-    got = predict.at_vtune(lsec, cor, 0.6, predict.Options())
+    got = predict.at_vtune(lsec, cor, 0.6, predict.Options(var_model="qs"))
     i_tail = cor.bias.i_tail_a
     small = got["i_channels_ma"] * 1e-3
     large = lockrange.channel_current(cor.curve, got["swing_v"], got["v_a_mv"] * 1e-3) * i_tail
@@ -428,7 +428,7 @@ def channel_run(tt, tmp_path_factory):
     d, cor = tt
     if cor.curve.lag_rad != 0.0:
         raise RuntimeError("the deck drives the coupling gates without a lag")
-    point = predict.at_vtune(d, cor, 0.6, predict.Options())
+    point = predict.at_vtune(d, cor, 0.6, predict.Options(var_model="qs"))
     b, vdd = cor.bias, cor.spec["vdd_v"]
     swing, v_a = point["swing_v"], point["v_a_mv"] * 1e-3
     copies = [_channel_copy(g, k, d, b.v_a, vdd - b.v_a, b.i_tail_a, v_a) for g in GROUPS for k in range(4)]

@@ -37,9 +37,21 @@ def run_deck(deck: Path, work: Path) -> dict:
     return {k: float(v) for k, v in found.items()}
 
 
+# Runs A and F, the transient lock runs and the figures of Predictor, Section
+# 4.1, used the kit's quasi-static model on every device: they are held
+# against the quasi-static prediction.
+QS = predict.Options(var_model="qs")
+
+
 @pytest.fixture(scope="module")
 def first():
-    """The predicted figures of the committed sizing at every corner."""
+    """The quasi-static predicted figures of the committed sizing at every corner."""
+    return predict.predict(predict.design(), QS)
+
+
+@pytest.fixture(scope="module")
+def worse():
+    """The predicted figures of the committed sizing under the worse of the two varactor models."""
     return predict.predict(predict.design())
 
 
@@ -253,6 +265,14 @@ def test_band_edges_are_taken_at_the_end_vtunes(order):
 
 
 @pytest.mark.parametrize("order", ORDERS)
+def test_tuning_of_the_wrong_sign_gives_no_tuned_band(order):
+    # f falls with VTUNE: f_high at 1.2 V lies below f_low at 0 V, so no VTUNE band is contiguous upward
+    points = {0.0: _point(f_low=49.6, f_high=49.7), 0.6: _point(f_low=49.4, f_high=49.5),
+              1.2: _point(f_low=49.2, f_high=49.3)}
+    assert _picks(points, order)["range_tuned_ghz"] == 0.0
+
+
+@pytest.mark.parametrize("order", ORDERS)
 @pytest.mark.parametrize("dead", VTUNES)
 def test_a_point_without_swing_voids_the_band_and_the_quadrature_figures(order, dead):
     points = {vt: _point(k=-0.2) for vt in VTUNES} | {dead: _dead()}
@@ -293,27 +313,28 @@ def _with(tmp_path, **changes):
 
 
 def test_more_tail_current_raises_the_margin_and_the_power(tmp_path, first):
-    more = predict.predict(_with(tmp_path, ibias_ua=110), names=("tt",))["corners"]["tt"]
+    more = predict.predict(_with(tmp_path, ibias_ua=110), QS, names=("tt",))["corners"]["tt"]
     base = first["corners"]["tt"]
     assert more["vtune"]["0"]["margin"] > base["vtune"]["0"]["margin"]
     assert more["power_mw"] > base["power_mw"]
 
 
 def test_dead_core_has_no_swing_no_lock_range_and_no_phase_figure(tmp_path):
-    got = predict.predict(_with(tmp_path, ibias_ua=30), names=("ss",))["corners"]["ss"]
+    got = predict.predict(_with(tmp_path, ibias_ua=30), QS, names=("ss",))["corners"]["ss"]
     assert got["vtune"]["0"]["margin"] < 1
     assert got["vtune"]["0"]["swing_v"] == 0.0
     assert got["f_low_ghz"] is None and got["range_tuned_ghz"] is None
     assert got["phase_budget_deg"] is None and got["imbalance_3sigma_db"] is None
     assert "-" in predict.table({"sizing": "x", "theta_deg": 0, "k_iq": 0, "c_neutral_ff": 0,
-                                 "corners": {"ss": got}})
+                                 "varactor_model": "qs", "corners": {"ss": got}})
 
 
 def test_tank_coupling_and_its_neutralisation(first):
     d = predict.design()
-    plain = predict.predict(d, predict.Options(k_iq=0.001), names=("tt",))["corners"]["tt"]
+    plain = predict.predict(d, predict.Options(k_iq=0.001, var_model="qs"), names=("tt",))["corners"]["tt"]
     c_node = plain["vtune"]["0.6"]["c_node_f"]
-    right = predict.predict(d, predict.Options(k_iq=0.001, c_neutral_f=0.001 * c_node), names=("tt",))
+    right = predict.predict(d, predict.Options(k_iq=0.001, c_neutral_f=0.001 * c_node, var_model="qs"),
+                            names=("tt",))
     assert plain["vtune"]["0.6"]["phase_k_deg"] < -0.5
     assert abs(right["corners"]["tt"]["vtune"]["0.6"]["phase_k_deg"]) < 0.1
 
@@ -321,13 +342,13 @@ def test_tank_coupling_and_its_neutralisation(first):
 def test_inductor3_and_lsection_sizing_predicts(tmp_path):
     d = _with(tmp_path, tank_l={"model": "inductor3", "w_um": 8.0, "s_um": 2.1, "d_um": 85.0, "nr_r": 2},
               match_form="lsection")
-    got = predict.predict(d, names=("tt",))["corners"]["tt"]
+    got = predict.predict(d, QS, names=("tt",))["corners"]["tt"]
     assert 5 < got["vtune"]["0.6"]["f0_ghz"] < 20
     assert got["vtune"]["0.6"]["i_channels_ma"] > first_channels()
 
 
 def first_channels():
-    return predict.predict(predict.design(), names=("tt",))["corners"]["tt"]["vtune"]["0.6"]["i_channels_ma"]
+    return predict.predict(predict.design(), QS, names=("tt",))["corners"]["tt"]["vtune"]["0.6"]["i_channels_ma"]
 
 
 # ----------------------------------------------------------------------
@@ -359,7 +380,7 @@ def test_lock_range_of_the_series_form_against_the_transient(first):
 @pytest.mark.xfail(strict=True, reason="listed miss: tests:miss:lock_range_lsection")
 def test_lock_range_of_the_lsection_against_the_transient(tmp_path):
     run = lock_fit()["lsection"]
-    got = predict.predict(_lsection(tmp_path), names=("tt",))["corners"]["tt"]["vtune"]["0.6"]
+    got = predict.predict(_lsection(tmp_path), QS, names=("tt",))["corners"]["tt"]["vtune"]["0.6"]
     assert _range_inside(got["range_mhz"], run)
 
 
@@ -414,8 +435,8 @@ def test_missing_gmid_table_fails(tmp_path):
 
 def test_garbled_varactor_table_fails(tmp_path):
     (tmp_path / varactor.table_name("tt")).write_text('{"format": ')
-    opt = predict.Options(var_tables=tmp_path)
-    with pytest.raises(gmid.GmidError, match=r"sg13_lv_pmos_tt\.json"):
+    opt = predict.Options(var_tables=tmp_path, var_model="qs")
+    with pytest.raises(gmid.GmidError, match=r"sg13_lv_pmos_direct_qs_tt\.json"):
         predict.predict(predict.design(), opt, names=("tt",))
 
 
@@ -593,3 +614,99 @@ def test_command_prints_the_table_and_json(capsys):
 def test_command_names_a_bad_sizing(tmp_path, capsys):
     assert cli.main(["predict", "--sizing", str(tmp_path / "none.json")]) == 2
     assert "none.json: sizing file not found" in capsys.readouterr().err
+
+
+# ----------------------------------------------------------------------
+# Varactor model: the worse of the two
+# ----------------------------------------------------------------------
+
+# Synthetic varactor of each model: C at VTUNE 0 and 1.2 V (fF), Q at both
+WIDE = {0.0: (100.0, 1000.0), 0.6: (90.0, 1500.0), 1.2: (80.0, 2000.0)}
+NARROW = {0.0: (30.0, 3.0), 0.6: (32.0, 2.5), 1.2: (35.0, 2.0)}
+
+
+def _fake_varactor(monkeypatch, models):
+    def lookup(corner, l_um, vtune_v, w_um, tables=None, *, form="direct", model="qs", finger_um=2.0):
+        c_ff, q = models[model][round(vtune_v, 3)]
+        return varactor.Varactor(c_ff * 1e-15, 2 * math.pi * varactor.FREQ_HZ * c_ff * 1e-15 / q, q)
+    monkeypatch.setattr(varactor, "lookup", lookup)
+
+
+@pytest.mark.parametrize("qs,rf,c_model", [(WIDE, NARROW, "rf"), (NARROW, WIDE, "qs")], ids=["rf_narrow", "qs_narrow"])
+def test_worse_pick_takes_c_of_the_narrower_range_and_the_lower_q(monkeypatch, qs, rf, c_model):
+    _fake_varactor(monkeypatch, {"qs": qs, "rf": rf})
+    d = predict.design()
+    pick = predict.var_pick(d, "tt", None)
+    assert pick.c_model == c_model and set(pick.q_models) == {"qs", "rf"}
+    for vt in (0.0, 0.6, 1.2):
+        got, q_model = predict.var_at(d, "tt", vt, None, pick)
+        # C of the narrow model, Q of the lower: 2.0 to 3.0 here, in whichever model holds it
+        assert got.c_f == pytest.approx(NARROW[vt][0] * 1e-15)
+        assert got.q == NARROW[vt][1] and q_model == ("rf" if rf is NARROW else "qs")
+        assert got.g_s == pytest.approx(2 * math.pi * varactor.FREQ_HZ * got.c_f / got.q)
+
+
+def test_worse_pick_mixes_c_of_one_model_with_q_of_the_other(monkeypatch):
+    # qs tunes less but rf has the lower Q: C from qs, Q from rf, G = w C / Q by hand
+    narrow_high_q = {vt: (c, 500.0) for vt, (c, _) in NARROW.items()}
+    wide_low_q = {vt: (c, 4.0) for vt, (c, _) in WIDE.items()}
+    _fake_varactor(monkeypatch, {"qs": narrow_high_q, "rf": wide_low_q})
+    d = predict.design()
+    got, q_model = predict.var_at(d, "tt", 0.6, None, predict.var_pick(d, "tt", None))
+    assert (got.c_f, got.q, q_model) == (pytest.approx(32e-15), 4.0, "rf")
+    assert got.g_s == pytest.approx(2 * math.pi * 11.25e9 * 32e-15 / 4.0)
+
+
+@pytest.mark.parametrize("how", ["qs", "rf"])
+def test_one_model_alone_when_named(monkeypatch, how):
+    _fake_varactor(monkeypatch, {"qs": WIDE, "rf": NARROW})
+    assert predict.var_pick(predict.design(), "tt", None, how) == predict.VarPick(how, (how,))
+
+
+def test_varactor_drawn_as_the_rf_cell_takes_the_rf_form_alone(monkeypatch):
+    # even where the quasi-static model is the worse
+    _fake_varactor(monkeypatch, {"qs": NARROW, "rf": WIDE})
+    d = dataclasses.replace(predict.design(), varactor=dict(predict.design().varactor, drawn_as="rfpmos"))
+    assert predict.var_pick(d, "tt", None) == predict.VarPick("rf", ("rf",))
+    assert predict.var_pick(d, "tt", None, "qs") == predict.VarPick("rf", ("rf",))
+
+
+def test_unknown_varactor_model_fails():
+    with pytest.raises(PredictError, match="varactor model 'bsim' is not one of worse, qs, rf"):
+        predict.var_pick(predict.design(), "tt", None, "bsim")
+
+
+def test_first_sizing_under_the_worse_model_is_the_rf_form_and_tunes_the_wrong_way(worse):
+    # the RF form keeps about 30 fF of the varactor's C and a Q of 2 to 3 (Varactor tables)
+    for corner in worse["corners"].values():
+        assert corner["varactor_c_model"] == "rf"
+        assert {p["varactor_q_model"] for p in corner["vtune"].values()} == {"rf"}
+        assert corner["kvco_ghz_v"] < 0 and corner["range_tuned_ghz"] == 0.0
+
+
+def test_worse_prediction_against_the_budget_deck_with_rf_varactors(project, worse):
+    # second simulation: qvco_core rendered with its varactors drawn as the RF cell
+    # (rfmode=1 on XMV1 to XMV4 alone) in the budget deck at tt, VTUNE 0
+    f = project / "cells" / "qvco_core" / "sizing.json"
+    data = json.loads(f.read_text())
+    data["varactor"]["drawn_as"] = "rfpmos"
+    f.write_text(json.dumps(data))
+    from dapsize import netlist
+    core = netlist.write_all(root=project, out_dir=project / "rendered")[0]
+    deck = (ROOT / "benches" / "budget_schematic.sp").read_text()
+    for old, new in ((".include cells/qvco_core/qvco_core.spice", f".include {core}"),
+                     ("VTUNE VTUNE 0 0.6", "VTUNE VTUNE 0 0")):
+        assert deck.count(old) == 1, old
+        deck = deck.replace(old, new)
+    work = project / "run"
+    work.mkdir()
+    (work / "budget_rf.sp").write_text(deck)
+    init = (gmid.kit_dir() / "libs.tech/ngspice/.spiceinit").read_text()
+    (work / ".spiceinit").write_text(init + f"\nsetcs sourcepath = ( $sourcepath {ROOT} )\n")
+    done = subprocess.run(["ngspice", "-b", "budget_rf.sp"], cwd=work, capture_output=True, text=True,
+                          env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+    found = {k: float(v) for k, v in re.findall(r"^(f0_ghz|swing_i_v)\s*=\s*(\S+)", done.stdout, re.M)}
+    assert set(found) == {"f0_ghz", "swing_i_v"}, f"{work}: {done.stdout[-400:]} {done.stderr[-400:]}"
+    got = worse["corners"]["tt"]["vtune"]["0"]
+    assert got["f0_ghz"] == pytest.approx(found["f0_ghz"], rel=RUN_F_F0_TOL)
+    assert got["swing_v"] == pytest.approx(found["swing_i_v"], rel=RUN_F_SWING_TOL)

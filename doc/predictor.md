@@ -18,6 +18,7 @@ next table.
 | `--theta-deg T` | a lag added in the coupling path (an RC or a capacitive degeneration of M5..M8) |
 | `--k-iq K` | the differential I-Q coupling of the tank spirals |
 | `--c-neutral-ff C` | a neutralising capacitor between same-sign outputs (negative: IP to QM) |
+| `--varactor-model M` | `worse` (default), the worse of the kit's two MOS models of the varactor (Section 2.7), or `qs` or `rf` alone |
 | `--json` | every figure, per corner and VTUNE, as JSON for scripts |
 
 The predictor reads the gm/ID tables (*gm/ID tables*), the varactor tables
@@ -47,7 +48,7 @@ the parts in the next table.
 | tank spiral, `inductor2` | 1 / Z at its output terminal, the other on VDD |
 | tank spiral, `inductor3` | 2 / Z_diff: half the differential L and half the differential parallel R per output, the centre tap on VDD |
 | fixed `cap_cmim` | kit area and edge capacitance at the corner, in series with its 55 mohm |
-| varactor | C and G of the varactor tables at VTUNE, G scaled as f^2 |
+| varactor | C and G of the varactor tables at VTUNE under the model of Section 2.7, G scaled as f^2 |
 | next-stage load | 20 fF |
 | core pair | gds + j w (cdd + cdg + cgg + cgd) of one core device |
 | coupling pair | gds + j w (cdd + cgg) of one coupling device, and +-w (cgd - cdg) |
@@ -179,6 +180,25 @@ times the kit's mismatch, as listed below:
 The kit has no mismatch model of its spirals, so none enters. The phase
 error budget is the magnitude of the k error plus 3 sigma.
 
+### 2.7 Varactor model
+
+The kit's quasi-static MOS model (rfmode=0) misses what limits a MOS
+varactor at 11 GHz, and its RF form (rfmode=1) is the model of the kit's RF
+MOS cells (*Varactor tables*). The predictor therefore takes, at each
+corner, the worse of the two (dapsize.predict.var_pick and var_at):
+
+- C at every VTUNE from the model whose C moves less from VTUNE 0 to 1.2 V,
+  the narrower tuning range;
+- Q at each VTUNE, the lower of the two models' Q, and G = w C / Q at the
+  table's frequency.
+
+A varactor drawn as the kit's RF cell (`"drawn_as": "rfpmos"` in the
+varactor group of the qvco_core sizing) takes the RF form alone, and its
+netlist writes the four varactors with rfmode=1. The layout generator draws
+only the plain `pmos` PCell, so such a sizing cannot be drawn yet. The
+table of Section 4 names the model of C and of Q at each VTUNE, and the
+KVCO and the varactor's mismatch take the slope of C's model.
+
 ## 3. Tank forms and match forms
 
 The netlist renders both tank forms and both match forms from the sizing
@@ -189,8 +209,12 @@ lc, lb, substrate.
 
 ## 4. Predicted figures of the current sizing
 
+### 4.1 Quasi-static
+
 The next table gives the predicted figures of the first hand sizing
-(`cells/ilfd_core/sizing.json`, series match), printed by `make predict`.
+(`cells/ilfd_core/sizing.json`, series match) with the varactor in the
+kit's quasi-static model, printed by `dapsize predict --varactor-model qs`.
+The runs of Section 5 used that model on every device.
 The tank coupling and the coupling lag are zero, as in the schematic.
 Each corner's figures are picked from its three VTUNE points
 (dapsize.predict.picks): the least swing and fixed-VTUNE lock range, the
@@ -222,14 +246,45 @@ into 1.4 deg. The capacitance mismatch of the MIM and the varactor gives
 0.02 % and adds about 0.2 deg. The stretch rows phase_error_mc and
 iq_imbalance_mc (2 deg, 0.5 dB) are therefore at risk for this sizing.
 
+### 4.2 Worse of the two varactor models
+
+`make predict` prints the figures under the worse of the two models
+(Section 2.7). For the first hand sizing the RF form is the worse at every
+corner and VTUNE, both in C and in Q. Its varactor (L 0.5 um, direct form)
+keeps about 30 fF of its quasi-static 163 fF at VTUNE 0 at a Q of 2 to 3,
+and its C rises with VTUNE (*Varactor tables*). The next table gives the
+figures that change. Power, bias and the channel current are those of
+Section 4.1 within 0.03 mA.
+
+| figure | unit | tt | ff | ss |
+|---|---|---|---|---|
+| f0 at VTUNE 0 / 0.6 / 1.2 V | GHz | 12.422 / 12.364 / 12.302 | 12.349 / 12.289 / 12.223 | 12.438 / 12.383 / 12.324 |
+| KVCO at 0.6 V | GHz/V | -0.120 | -0.125 | -0.115 |
+| swing at VTUNE 0 / 0.6 / 1.2 V | V | 0.228 / 0.226 / 0.226 | 0.284 / 0.282 / 0.281 | 0.191 / 0.190 / 0.189 |
+| margin, Q lagging (designed) |  | 1.332 / 1.328 / 1.326 | 1.512 / 1.507 / 1.504 | 1.242 / 1.239 / 1.238 |
+| margin, Q leading (other) |  | 1.078 / 1.075 / 1.072 | 1.221 / 1.216 / 1.213 | 0.996 / 0.993 / 0.990 |
+| f_low at VTUNE 0 V (input) | GHz | 49.672 | 49.358 | 49.740 |
+| f_high at VTUNE 1.2 V (input) | GHz | 49.224 | 48.931 | 49.309 |
+| tuned lock range | GHz | 0 | 0 | 0 |
+| least fixed-VTUNE lock range | MHz | 33 | 74 | 25 |
+| phase error budget, \|k\| + 3 sigma | deg | 3.58 | 4.02 | 3.30 |
+| I/Q imbalance, 3 sigma | dB | 0.47 | 0.52 | 0.43 |
+
+The first sizing does not tune under the worse model, and its band lies
+above the specification's 44.1 to 46.05 GHz at every corner. The tuned lock
+range is given as 0, because f_high at VTUNE 1.2 V lies below f_low at
+VTUNE 0. The node's Q at tt is 6.1 to 6.2, against 6.5 to 7.0 quasi-static.
+
 ## 5. Agreement with simulation
 
 ### 5.1 Small signal and free running
 
-The predictions are held against the committed decks of *First hand
-sizing*, the small-signal run A (`benches/sizing/core_ac_*.spice`) and the
-transient run F (`benches/sizing/free_tran_*.spice`), which
-`tests/test_predict.py` runs again in each test session. The next table gives the figures at tt.
+The quasi-static predictions are held against the committed decks of
+*First hand sizing*, the small-signal run A (`benches/sizing/core_ac_*.spice`)
+and the transient run F (`benches/sizing/free_tran_*.spice`), which
+`tests/test_predict.py` runs again in each test session. Both runs use the
+kit's quasi-static model on every device. The next table gives the figures
+at tt.
 
 | figure | predicted | simulated | difference |
 |---|---|---|---|
@@ -250,10 +305,20 @@ frequency within 10 % of run A, f0 within 3 % and the swing within 10 % of
 run F, and power within 2 %. The KVCO is held within 5 % of the varactor's
 slope over the node's capacitance, (f0 / 2) |dC/dV| / C.
 
+Under the worse varactor model the prediction is held against a second
+simulation in each test session
+(`test_worse_prediction_against_the_budget_deck_with_rf_varactors`): the
+budget deck at tt, VTUNE 0, on qvco_core rendered with its varactors drawn as
+the RF cell (rfmode=1 on the four varactors alone). The deck gives 12.537 GHz
+and 0.248 V against the predicted 12.422 GHz (-0.9 %) and 0.228 V (-8 %),
+within the 3 % and 10 % held for run F. The free bench with the same
+varactors gives 12.536 GHz and 0.248 V at VTUNE 0 (*First hand sizing*,
+Section 11).
+
 ### 5.2 Lock range
 
-The transient run `lock_fit` (`benches/sizing/lock_fit.cir` with
-`lock_fit_tt.spice`, driven by `benches/sizing/lock_fit.py` in
+The transient run `lock_fit` (quasi-static model on every device,
+`benches/sizing/lock_fit.cir` with `lock_fit_tt.spice`, driven by `benches/sizing/lock_fit.py` in
 `build/sizing/run`) injects 0 dBm at f_in from t = 0 into the first hand
 sizing at tt, VTUNE 0.6 V, started in the designed sequence. It measures f0
 free-running in the same deck first, and calls a run locked when the output
