@@ -20,6 +20,11 @@ The free and quad benches simulate 2,310 ns of the schematic in each
 `signoff run`. Their spec check takes 102 s on this machine and 355 s on two
 of its cores, and the whole `.ci/run` on two cores 12 min 5 s (Section 6).
 
+With its varactors in the kit's RF form the schematic costs 1.46 times the
+quasi-static time (Section 7). The plan's CI benches would then need about
+8,180 core-seconds against 5,400, and the present free and quad benches
+about 520 s of the spec check on two cores.
+
 ## 2. Method
 
 `make budget` runs `signoff extract signoff/ilfd.toml qvco_core`, which
@@ -144,8 +149,19 @@ extraction (`make extract`, *dapsize — design plan*, Sections 5.4 and 10)
 merges parallel fingers into one device with `ng` where LVS allows. It must
 bring the cost below 1.35 s per ns, and its cost is measured again when it
 lands. Until then this stays open in the `scope:layout:extraction` row.
+
+Signoff's extraction written as drawn (`python -m dapsize.asdrawn`, each
+finger as its device's share) shows what merging gives (*RF paths of the
+drawn core*, Section 8.3, runs W and W2, on a shared machine). The
+capacitance-only form, where every device becomes one instance, costs
+0.24 s per ns, as the schematic does. The rc form keeps a line for each of
+285 finger node sets and its 3261 resistors, and costs 9.7 to 11.1 s per ns,
+0.61 to 0.63 times signoff's per-finger rc form measured beside it. Merging
+the fingers alone therefore does not bring an rc extraction within the
+budget. Its resistor network must be reduced as well.
 Where the benches do not fit, the bench design changes (shorter windows,
-fewer points), never the limits.
+fewer points), never the limits. Section 7 recounts the budget with
+RF-form varactors.
 
 ## 5. Speed of `make gds`
 
@@ -194,3 +210,87 @@ Section 10) gives these benches 1,650 extracted ns (free 3 x 100, quad
 cost 3,120 core-seconds against 2,230 for the plan's 1,650 ns, so the
 starts, the preamble and the injected run must be cut when the benches move
 to the extracted `ilfd_core` (step 9).
+
+## 7. Varactors in the RF form
+
+### 7.1 Cost
+
+The budget deck was run with its four varactors in the quasi-static form and
+in the kit's RF form (rfmode=1, *dapsize — design plan*, Section 3, Device
+models, rules 3 and 4), with every other device quasi-static (run E, at
+HEAD). The quasi-static runs are `benches/budget_schematic.sp` as committed.
+The RF-form runs are its copy `build/review/rf_varactors/budget_rf_v06.sp`,
+written by `benches/review/rf_varactors.py`, which holds qvco_core with
+rfmode=1 on XMV1 to XMV4 and no other change. Each run is one ngspice
+process with one thread in its own folder, prepared as `make budget`
+prepares `build/budget/`:
+
+```
+.venv/bin/python benches/review/rf_varactors.py
+cd build/review/budget_rf_1 && OMP_NUM_THREADS=1 PDK=ihp-sg13g2 ngspice -b ../../../build/review/rf_varactors/budget_rf_v06.sp
+cd build/review/budget_qs_1 && OMP_NUM_THREADS=1 PDK=ihp-sg13g2 ngspice -b ../../../benches/budget_schematic.sp
+```
+
+The two forms ran three times each, one run at a time and in turn, while
+other work held the 8-core machine at a load average of 2.4 to 3.8. The
+medians are listed in the next table.
+
+| varactor model | transient s (three runs) | median transient s | median wall s | s per ns | f0 GHz | swing I / Q V |
+|---|---|---|---|---|---|---|
+| quasi-static | 7.49, 7.04, 7.28 | 7.28 | 7.51 | 0.243 | 11.863 | 0.275 / 0.275 |
+| RF form | 10.63, 13.42, 10.21 | 10.63 | 10.85 | 0.354 | 12.478 | 0.246 / 0.246 |
+
+The RF form costs 1.46 times the quasi-static transient time (1.44 times
+the wall time). *dapsize — design plan*, Section 10, gives 8.6 s and 15.5 to
+17.5 s for the same deck, 1.8 to 2.0 times, with RF-form devices. That ratio
+is not reproduced with the varactors alone in the RF form. The plan does not
+state which devices its run held in the RF form.
+
+The free bench at tt (*First hand sizing*, Section 11, runs `free_qs_tt` and
+`free_rf_tt`, 165 ns each) was also run three times in each form in the same
+way. Its median wall times are 42.3 s quasi-static and 57.7 s with RF-form
+varactors, 0.256 and 0.350 s per ns, a ratio of 1.37.
+
+The deck was also run at both VTUNE ends in each form, once, from the
+copies `budget_qs_v0.sp`, `budget_qs_v12.sp`, `budget_rf_v0.sp` and
+`budget_rf_v12.sp` of the same script. The f0 and the peak differential
+swing over 25 to 30 ns are listed in the next table, with the figures of
+*dapsize — design plan*, Section 3, Device models, rule 4.
+
+| VTUNE | quasi-static f0 GHz, swing I / Q V | RF form f0 GHz, swing I / Q V | plan, RF form |
+|---|---|---|---|
+| 0 | 10.821, 0.200 / 0.200 | 12.537, 0.248 / 0.248 | 12.54 GHz, 0.248 V |
+| 0.6 V | 11.863, 0.275 / 0.275 | 12.478, 0.246 / 0.246 | |
+| 1.2 V | 12.112, 0.301 / 0.301 | 12.416, 0.244 / 0.243 | 12.42 GHz, 0.244 V |
+
+The plan's f0 and swing with RF-form varactors are reproduced to the digits
+it gives.
+
+### 7.2 Bench budget with RF-form varactors
+
+The recount below applies if the varactors are drawn as the kit's RF cell,
+so that every bench simulates them in the RF form (rule 3). It takes the
+budget deck's ratio of 1.46 for every bench, also on an extraction, where
+it was not measured.
+
+The plan's CI benches add to about 4,150 extracted ns. At the 1.35 s per ns
+that the plan allows, they cost 5,600 core-seconds, already above the
+5,400 core-seconds that the 45-minute design target leaves the benches on
+2 cores. With RF-form varactors the same extraction costs 1.97 s per ns, and
+the 4,150 ns cost 8,180 core-seconds, 51 % above the 5,400. The budget does
+not fit. The 5,400 core-seconds hold 2,740 ns at 1.97 s per ns, so the short
+forms would have to drop about 1,410 ns. The pn record of 1,000 ns is one
+period of the 1 MHz offset at which phase_noise is taken, and the 30 Monte
+Carlo samples are set by the specification. The 1,410 ns must therefore
+come from the windows and points of the free, quad, Monte Carlo, lock and
+fault short forms, 45 % of their 3,150 ns. The other way to fit is an own
+extraction that reaches 1.35 s per ns with the varactors in the RF form, that
+is 0.92 s per ns in the quasi-static form.
+
+The present free and quad benches simulate 2,310 ns of the schematic
+(Section 6). At 1.46 times, their 714 core-seconds of ngspice time become
+about 1,040, and their 355 s in the spec check on 2 cores about 520 s. The
+whole `.ci/run` on 2 cores would take about 14 min 50 s against 12 min 5 s,
+within the plan's 45-minute target. On an extraction at 1.97 s per ns, the
+2,310 ns would cost 4,550 core-seconds and the plan's 1,650 ns for these
+benches 3,250, against 5,400 core-seconds for all benches.

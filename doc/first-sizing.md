@@ -6,7 +6,10 @@ Each number names the formula or the run that made it. The runs are committed
 decks under `benches/sizing/`, started with the commands of Section 9, except
 the scratch runs named in Section 8, finding 2. All figures are a first cut.
 The spiral model is a stated model and not a field solution, and the
-transistor figures come from schematic simulation only.
+transistor figures come from schematic simulation only. Every simulated
+figure of Sections 1 to 10 was made with the kit's quasi-static MOS model
+(rfmode=0) on every device, at the kit's default pre_layout=1. Section 11
+gives the free-running figures with the varactors in the kit's RF form.
 
 The figures of runs A and F were re-run at commit b7d7264 and replace those
 of the first cut, which were taken on the spiral model as it stood before
@@ -23,21 +26,26 @@ b7d7264.
 
 ## 1. Summary
 
-In run F the first cut meets the tuning band at tt, the tuning span at every
-corner and the power limit at every corner, and quadrature holds at tt and
-ss.
+In run F, with quasi-static devices, the first cut meets the tuning band at
+tt, the tuning span at every corner and the power limit at every corner, and
+quadrature holds at tt and ss.
 
 Two rows are not met. The start-up gm margin at ss is 1.10 to 1.33 over
 VTUNE in run A and 1.11 by hand at 10.9 GHz (Section 4.3), against the >= 2
-that *dapsize — design plan* asks for. The free-running swing of run F is
-0.14 to 0.29 V at the points in quadrature, and the startup_swing row asks
-for >= 0.3 V. Quadrature is also lost at ff for VTUNE >= 0.6 V (run F).
+that *dapsize — design plan* asks for. The quasi-static free-running swing
+of run F is 0.14 to 0.29 V at the points in quadrature, and the
+startup_swing row asks for >= 0.3 V. Quadrature is also lost at ff for
+VTUNE >= 0.6 V (run F).
 
 All three shortfalls come from the tank. An `inductor2` whose 30 um frame fits
 the 126 um pitch of the 2 x 2 grid has an Rp of only about 210 ohm at
 11.25 GHz (Q 7.2, run S). No core sizing within 3.66 mW makes up for that.
 Section 8 gives the numbers and the options. They need a decision in
 *dapsize — design plan*, not a sizing change.
+
+With its four varactors in the kit's RF form, the first cut does not tune at
+tt (Section 11). It runs at 12.536 GHz at VTUNE 0 and 12.416 GHz at 1.2 V,
+above the whole tt band, with a swing of 0.244 to 0.248 V.
 
 ## 2. Tank spiral
 
@@ -232,7 +240,7 @@ table below.
 
 | part | VTUNE 0 | VTUNE 0.6 | VTUNE 1.2 | source |
 |---|---|---|---|---|
-| varactor (sg13_lv_pmos 28u/0.5u, 14 f) | 162.7 | 68.2 | 50.4 fF | run V, small signal at 11.25 GHz |
+| varactor (sg13_lv_pmos 28u/0.5u, 14 f) | 162.7 | 68.2 | 50.4 fF | run V, small signal at 11.25 GHz, quasi-static |
 | core devices at the drain (M1 drain, M2 gate, M5 drain, M8 gate, Miller and quadrature shares) | 283.6 | 288.4 | 289.3 fF | Im(Y) of qvco_core at IP in the Q-lagging mode, less the varactor (run A) |
 | fixed cap_cmim 6.1 x 6.1 um | 56.8 | 56.8 | 56.8 fF | 1.5 fF/um2 of area and 40 aF/um of edge (kit cap_typ, +-10 % at wcs and bcs) |
 | spiral oxide at the output end | 2.9 | 2.9 | 2.9 fF | run P |
@@ -250,7 +258,8 @@ at VTUNE 1.2 V (hand figures on the totals above).
 ### 3.3 Varactor (run V)
 
 The varactor works in accumulation, so its C falls as VTUNE rises. Its C
-against VTUNE is listed in the table below (run V).
+against VTUNE in the quasi-static model is listed in the table below
+(run V).
 
 | corner | 0 V | 0.3 V | 0.6 V | 0.9 V | 1.2 V | Cmax/Cmin |
 |---|---|---|---|---|---|---|
@@ -270,10 +279,11 @@ without it, which is every simulation. The schematic must therefore reach
 f(0 V) <= 11.025 GHz and f(1.2 V) >= 11.5125 x 1.038 = 11.95 GHz, a ratio of
 1.084. The cap_cmim supplies the rest of the tank C.
 
-### 3.5 Free-running result (run F)
+### 3.5 Free-running result (run F, quasi-static)
 
-The free-running frequencies of the schematic are listed in the table below
-(run F, window 20 to 30 ns).
+The free-running frequencies of the schematic with quasi-static devices are
+listed in the table below (run F, window 20 to 30 ns). Section 11 gives them
+with RF-form varactors.
 
 | corner | f0 at VTUNE 0 | 0.6 | 1.2 V | span (input, x4) | estimate with route (/1.038) |
 |---|---|---|---|---|---|
@@ -329,9 +339,9 @@ margin(ss) = 7.35 / (5.53 + 0.52 + 0.26) = 1.16.
 At 10.9 GHz (VTUNE 0) the spiral Rp is 171.5 ohm (run P) and the margin is
 1.11.
 
-The small-signal admittance of run A gives the margins of the Q-lagging mode
-in the table below. Im Y = 0 gives f_osc, which is shown in brackets, and the
-margin is defined as in Section 4.1.
+The small-signal admittance of run A, quasi-static, gives the margins of the
+Q-lagging mode in the table below. Im Y = 0 gives f_osc, which is shown in
+brackets, and the margin is defined as in Section 4.1.
 
 | corner | VTUNE 0 | 0.6 | 1.2 V |
 |---|---|---|---|
@@ -440,7 +450,7 @@ The first cut leaves the following findings.
    about Rp = 209 ohm at tt (181 ohm at ss) at 11.25 GHz (run P). The
    current-limited swing is (4/pi) (I_tail/2) Rp / (1 + m). At
    I_tail = 2.79 mA and m = 0.5 this is 0.25 V at Rp = 209 ohm. Run F agrees,
-   with the free-running swing listed in the table below.
+   with the quasi-static free-running swing listed in the table below.
 
    | corner | VTUNE 0 | 0.6 | 1.2 V |
    |---|---|---|---|
@@ -493,6 +503,7 @@ The first cut leaves the following findings.
    0.3 and 0.75 are scratch runs of the decks of runs A and F, and of a 60 ns
    phase check, with the coupling width changed. No deck of these scratch
    runs is committed, so their figures cannot be repeated from Section 9.
+   Every row of the table is quasi-static.
 
    \* These scratch margins were taken before the 20 fF load was added to
    run A, and they read about 0.04 high. They were also taken before the
@@ -559,3 +570,90 @@ margin at the high band edge in Section 3.5. The split between varactor and
 fixed capacitor is therefore re-made on the capacitance of the layout in
 step 6 of the order of work, re-sizing on the chosen tank
 (*dapsize — design plan*, Section 11). This first cut is not re-sized here.
+All figures of this section are quasi-static.
+
+## 11. First sizing with RF-form varactors
+
+### 11.1 Circuit and runs
+
+The figures of this section come from the first sizing with its four
+varactors XMV1 to XMV4 in the kit's RF form (rfmode=1), the model of the
+kit's RF MOS cells. The core, coupling, tail, mirror and dummy devices stay
+in the quasi-static form (rfmode=0), and every device keeps the kit's default
+pre_layout=1. The varactor is drawn as a plain device and not as the kit's RF
+cell, so this is a what-if of the varactor's model and not a figure of the
+drawn cell (*dapsize — design plan*, Section 3, Device models, rules 3
+and 4). Nothing was re-sized.
+
+`benches/review/rf_varactors.py` writes a copy of
+`cells/ilfd_core/ilfd_core.spice` with rfmode=1 on the four varactor lines
+and no other change, into `build/review/rf_varactors/`. The two runs of the
+next table hold the free bench deck `benches/free.sp` as committed, with the
+tt kit corner, VDD 1.2 V, 27 C and the tt spiral parameters that signoff
+supplies to it (*Free and quad benches*, Section 2). Their figures are those
+of `python -m dapsize.measure free` on their records, at HEAD.
+
+| run | deck | netlist | varactor model |
+|---|---|---|---|
+| `free_rf_tt` | benches/review/free_rf_tt.spice | the copy with rfmode=1 on XMV1 to XMV4 | RF form |
+| `free_qs_tt` | benches/review/free_qs_tt.spice | cells/ilfd_core/ilfd_core.spice | quasi-static |
+
+The runs are made from the checkout root with the following commands:
+
+```
+.venv/bin/python benches/review/rf_varactors.py
+for run in free_rf_tt free_qs_tt; do
+  mkdir -p build/review/$run
+  cp $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/review/$run/
+  ( cd build/review/$run && PDK=ihp-sg13g2 ngspice -b ../../../benches/review/$run.spice > run.log )
+  .venv/bin/python -m dapsize.measure free build/review/$run
+done
+```
+
+Run `free_qs_tt` gives the figures of
+`signoff sim signoff/ilfd.toml free --corner tt`, run at HEAD, to the digits
+shown in the next section, so the review deck is the free bench.
+
+### 11.2 Free-running result
+
+The free bench's figures at tt are listed in the next table. The swing is
+the lesser of the half peak-to-peak values of the differential I and Q over
+25 to 30 ns, and the figures at 0.6 V come from the ramp (*Free and quad
+benches*, Section 2.3).
+
+| figure | quasi-static (`free_qs_tt`) | RF-form varactors (`free_rf_tt`) |
+|---|---|---|
+| f0 at VTUNE 0, designed start, GHz | 10.821 | 12.536 |
+| f0 at VTUNE 0.6 V, ramp, GHz | 11.860 | 12.478 |
+| f0 at VTUNE 1.2 V, designed static start, GHz | 12.108 | 12.416 |
+| KVCO at 0.6 V, MHz/V | +1125 | -117 |
+| cycles rising / falling on the ramp | 465 / 0 | 0 / 497 |
+| swing at VTUNE 0, designed / other start, V | 0.200 / 0.200 | 0.248 / 0.248 |
+| swing at VTUNE 0.6 V, ramp, V | 0.279 | 0.246 |
+| swing at VTUNE 1.2 V, designed / other start, V | 0.294 / 0.296 | 0.244 / 0.244 |
+| all starts settled to the designed sequence | yes | yes |
+| `free.swing_v`, V (at least 0.3) | 0.200 | 0.244 |
+| `free.power_mw`, mW (at most 3.66) | 3.49 | 3.48 |
+
+With RF-form varactors the first sizing tunes over 0.12 GHz (0.48 GHz at
+the input) with the wrong sign. Its whole range lies above the tt band of
+11.025 to 11.5125 GHz, so the lock_low_edge and lock_range_tuned rows
+cannot be met, and startup_swing is missed at every VTUNE. The budget deck
+with RF-form varactors gives the same f0 within 1 MHz at each VTUNE
+(*Simulation budget*, Section 7).
+
+### 11.3 Meaning for the tank
+
+Scaled by the square of the f0 ratio on the totals of Section 3.2, the RF
+form removes about 134 fF of the varactor's 163 fF at VTUNE 0 and 21 fF of
+its 50 fF at 1.2 V (hand figures). The varactor therefore keeps about 29 to
+30 fF at both ends. This agrees with the reading of
+*dapsize — design plan*, Section 3, Device models, rule 4, that its
+accumulation charge, which reaches the gate only through the n-well, does
+not follow at 11 GHz.
+
+The current-limited swing follows the tank's Rp. At VTUNE 0 it rises by 24 %
+with the higher f0, since the spiral's Rp grows as f0 squared (34 % for the
+spiral alone). At 1.2 V it falls by 17 % at a 2.5 % higher f0, where the
+spiral alone would raise it by 5 %, so the varactor in the RF form adds loss
+to the tank that the quasi-static form does not show.
