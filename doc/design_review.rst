@@ -11,9 +11,14 @@ Review table of dapsize
 
 This table holds every finding of *Design review of the dapsize plan* (its
 first round, DR-1 to DR-12, and its second round, TR-1 to TR-5), the five
-cases of the second review of the plan, and the three findings of the review
-of the drawn core and the lock judgement (RR-1 to RR-3). Each row gives the failing case, its
-severity, the fix or the reason for none, and the test or run that covers it.
+cases of the second review of the plan, the three findings of the review
+of the drawn core and the lock judgement (RR-1 to RR-3), and the findings
+on the kit's MOS model (RP-11 and DM-1 to DM-5). Findings RP-1 to RP-10 of
+the review after the benches and the RF-path repair enter the table with
+the steps that cover them. Until then RP-4, RP-5 and RP-9 stand in the open
+item ``scope:proof:corners``, and RP-1, RP-2, RP-6 to RP-8 and RP-10 in
+``ilfd:spec:startup_swing``. Each row gives the failing case, its severity,
+the fix or the reason for none, and the test or run that covers it.
 A finding that is not covered yet stands in the open items
 (``signoff/pending``) under the row named here. Steps are those of the order
 of work in *dapsize — design plan*, Section 11.
@@ -497,3 +502,107 @@ lock runs of the first hand sizing, found the three cases below.
        form's tt edges of *Predictor*, Section 5.2, stand under the
        condition (``lock_fit.py --forms 1 --steps 10``, no run refused).
 
+6. Device models (RP-11, DM-1 to DM-5)
+======================================
+
+The findings on the kit's MOS model, from the review after the benches and
+the RF-path repair (RP-11) and from the reading of the plan's device-model
+rules (DM-1 to DM-5), are covered as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 27 8 29 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - RP-11
+     - Every figure used the kit's quasi-static MOS model, which misses what
+       limits the varactor at 11 GHz. The first sizing's varactor reads Q
+       1,437 to 4,638 quasi-static and 2.1 to 3.1 in the RF form, and with
+       RF-form varactors the first sizing runs 12.536 GHz at VTUNE 0 and
+       12.416 GHz at 1.2 V at tt, no tuning and of the wrong sign.
+     - high
+     - The varactor tables hold both models, both forms (direct and
+       inversion) and axes in L, finger width and, in the RF form, finger
+       count (*Varactor tables*). The predictor takes the worse of the two
+       models at each corner and VTUNE unless the varactor is drawn as the
+       kit's RF cell (*Predictor*, Section 2.7). The varactor study names
+       the inversion form at L 0.13 to 0.2 um for the tank study.
+     - ``tests/test_varactor.py``: one table point of each model against a
+       direct AC run within 1 % (eight points, all within 0.17 %), the RF
+       inversion form's Q against 1/L^2, the forms not swapped.
+       ``tests/test_predict.py``: the worse pick in both orders, the
+       prediction against the budget deck with RF-form varactors (12.422
+       against 12.537 GHz). Runs ``free_rf_tt`` and ``free_qs_tt`` of *First
+       hand sizing*, Section 11.
+   * - DM-1
+     - The model reads one drawn device differently as one instance with ng,
+       as single fingers or as several instances. signoff's extraction
+       writes every finger as its own device.
+     - high
+     - Rule (1) in the netlists, and a sizing key that would split a device
+       (``m``) or a finger off the 5 nm grid is refused. The project's own
+       simulations of signoff's extraction write each finger as its drawn
+       device's share (``python -m dapsize.asdrawn``), in the budget decks
+       and in ``dapsize.rfpath``. Written as drawn at pre_layout=1, wiring
+       carries 84 % of the extraction's f0 fall (the plan's reading that the
+       per-finger form carries most of it holds only against a netlist at
+       pre_layout=0).
+     - ``tests/test_drawn.py``: the rendered netlist against the devices
+       read from the drawn GDS, in count, ng, w and L, and each way of
+       splitting a device named. ``tests/test_asdrawn.py``: the hand
+       netlists of the rewrite, and M1's 40 shares against its instance in
+       one ngspice run (Cgg and drain current equal to 1e-10). Runs W and W2
+       of *RF paths of the drawn core*, Section 8.3.
+   * - DM-2
+     - rfmode=1 is the model of the kit's RF MOS cells, and signoff's LVS
+       does not compare rfmode, so a plain drawing under an rfmode=1
+       schematic passes unseen.
+     - high
+     - The netlist writes rfmode=1 only on a varactor whose sizing names the
+       kit's RF cell (``"drawn_as": "rfpmos"``). The layout generator draws
+       only the plain ``pmos`` PCell and refuses such a sizing, so no drawing
+       can differ from its schematic in rfmode. The core and coupling devices
+       are drawn plain and simulated at rfmode=0.
+     - ``tests/test_drawn.py``: rfmode=1 on the four varactors alone for an
+       RF-cell sizing, none on the committed schematics, the generator's
+       refusal. Drawing the RF cell itself is not built, and the tank study
+       takes a plain inversion-form varactor.
+   * - DM-3
+     - The L 0.13 um varactor was read at another pre_layout and taken as
+       clipped.
+     - medium
+     - Both models are tabulated at pre_layout=1, with PSP103's charge
+       length at each L read from the kit's model cards and source. No
+       length clips: the RF form's charge length at L 0.13 um is 34.9 nm at
+       pre_layout=1 (4.9 nm at pre_layout=0, still above the 1 nm clip). A
+       clipped length is refused by the lookups.
+     - ``tests/test_varactor.py``: the charge length by hand (54.88 nm), a
+       clipped length refused naming it, and C per um straight in the
+       charge length within 0.84 % (*Varactor tables*, Section 4.2).
+   * - DM-4
+     - pre_layout is no wiring estimate: pre_layout=0 removes overlap and
+       charge length that no wiring extractor gives.
+     - high
+     - Schematics stay at the kit's default pre_layout=1. Shown on M1, the
+       shares of the extraction carry pre_layout=1: pre_layout=0 removes
+       33.29 fF of Cgg, and Magic's extraction of the same PCell alone
+       carries 1.19 fF between gate and diffusion.
+     - ``tests/test_drawn.py`` (no pre_layout on the schematics), run P of
+       *RF paths of the drawn core*, Section 8.2
+       (``benches/review/pre_layout_m1.py``).
+   * - DM-5
+     - The RF form doubles the simulation time against a bench budget
+       already near its limit.
+     - medium
+     - Measured with the varactors alone in the RF form: 1.46 times the
+       quasi-static time on the budget deck (0.354 against 0.243 s per ns),
+       1.37 times on the free bench. The bench budget is recounted for a
+       varactor drawn as the kit's RF cell, and then does not fit the plan's
+       CI benches (8,180 against 5,400 core-seconds). A plain varactor is
+       simulated quasi-static (rule 3), and the tank study's choice of a
+       plain inversion-form varactor keeps the present cost.
+     - Run E of *Simulation budget*, Sections 7.1 and 7.2.
