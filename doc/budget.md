@@ -218,7 +218,7 @@ to the extracted `ilfd_core` (step 9).
 The budget deck was run with its four varactors in the quasi-static form and
 in the kit's RF form (rfmode=1, *dapsize — design plan*, Section 3, Device
 models, rules 3 and 4), with every other device quasi-static (run E, at
-HEAD). The quasi-static runs are `benches/budget_schematic.sp` as committed.
+commit 0a76045). The quasi-static runs are `benches/budget_schematic.sp` as committed.
 The RF-form runs are its copy `build/review/rf_varactors/budget_rf_v06.sp`,
 written by `benches/review/rf_varactors.py`, which holds qvco_core with
 rfmode=1 on XMV1 to XMV4 and no other change. Each run is one ngspice

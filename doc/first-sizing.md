@@ -591,7 +591,7 @@ and no other change, into `build/review/rf_varactors/`. The two runs of the
 next table hold the free bench deck `benches/free.sp` as committed, with the
 tt kit corner, VDD 1.2 V, 27 C and the tt spiral parameters that signoff
 supplies to it (*Free and quad benches*, Section 2). Their figures are those
-of `python -m dapsize.measure free` on their records, at HEAD.
+of `python -m dapsize.measure free` on their records, at commit 0a76045.
 
 | run | deck | netlist | varactor model |
 |---|---|---|---|
@@ -611,7 +611,7 @@ done
 ```
 
 Run `free_qs_tt` gives the figures of
-`signoff sim signoff/ilfd.toml free --corner tt`, run at HEAD, to the digits
+`signoff sim signoff/ilfd.toml free --corner tt`, run at commit 0a76045, to the digits
 shown in the next section, so the review deck is the free bench.
 
 ### 11.2 Free-running result

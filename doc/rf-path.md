@@ -140,7 +140,7 @@ the kit's two MOS models, as the predictor does (*Predictor*, Section 2.7).
 For the first sizing that is the RF form, whose varactor keeps about 30 fF
 at a Q of 2 to 3: f0 rises to 12.30 to 12.42 GHz, the tank's Rp falls to
 203 to 204 ohm, and the least ratio on the drawing of R1 is 14.67 (QP,
-VTUNE 1.2 V, run R3 at HEAD). `--varactor-model qs` gives the figures of
+VTUNE 1.2 V, run R3, `python -m dapsize.rfpath` at commit 7f4f438). `--varactor-model qs` gives the figures of
 the tables above, and the tests hold the budget under both models.
 
 Repeated extractions of one GDS are not identical. In seven runs of `signoff
@@ -302,9 +302,9 @@ with m=1, as in the schematic.
 
 `python -m dapsize.rfpath` gives the same figures on the as-drawn and the
 per-finger rc extraction, to the last printed digit, because it splits each
-device's load by width (run R2, `python -m dapsize.rfpath` on
+device's load by width (run R2, `python -m dapsize.rfpath --varactor-model qs` on
 `build/extracted/qvco_core.drawn.spice` and on
-`build/extracted/qvco_core.spice`, at HEAD). The least ratio is 11.245, QP,
+`build/extracted/qvco_core.spice`, at commit c20473b). The least ratio is 11.245, QP,
 VTUNE 0, as in run R1.
 
 ### 8.2 pre_layout of the shares
@@ -330,7 +330,7 @@ The results are given in the next table, in fF.
 | Cgs | 61.25 | 41.92 | 19.33 | 0.60 |
 
 Run P is `.venv/bin/python benches/review/pre_layout_m1.py --out DIR`, at
-HEAD. pre_layout=0 removes 33 fF of M1's Cgg, and Magic carries 1.2 fF of it,
+commit c20473b. pre_layout=0 removes 33 fF of M1's Cgg, and Magic carries 1.2 fF of it,
 about 4 %. The wiring that the generator draws to the fingers (gate straps,
 drain stacks, buses) is in the extraction in either case, and it is no part
 of the device's overlap. The shares are therefore written with
@@ -341,7 +341,7 @@ writes, so they lack about 33 fF per M1-sized device.
 
 Run W is each budget deck run alone by ngspice with one thread, at most two
 at a time, in a scratch folder set up as `make budget` sets up
-`build/budget/`, on signoff's extraction of the GDS drawn at HEAD. The decks
+`build/budget/`, on signoff's extraction of the GDS drawn at commit c20473b. The decks
 marked * are scratch copies of a committed deck whose include names a variant
 of the netlist: the as-drawn netlists written by `python -m dapsize.asdrawn
 --pre-layout 0`, and signoff's fingers with pre_layout=1. The swing is the

@@ -2,7 +2,7 @@
 
 This document describes the C, G and Q tables of the tank varactor under
 the kit's two MOS models, their lookups and checks, and the study that
-names the form the tank study should take. Every figure was made at HEAD
+names the form the tank study should take. Every figure was made at commit 680eb05
 with the commands of Section 6 on the tables that `make varactor` writes.
 
 ## 1. Tables
