@@ -366,6 +366,14 @@ The results at tt and VTUNE 0.6 V are given in the next table.
 Every figure of the plan is reproduced. The swing of a run that does not
 oscillate is the settled offset between the outputs, and no f0 is measured.
 
+Run W3 is `make budget` as a whole at commit 1c8c892, with its five decks
+one after the other on two cores of the machine while a CI run held two
+others. It gives the committed decks' f0 and swing of the table above to
+the digits shown (schematic 11.863 GHz and 0.275 V, per finger 10.400 and
+10.412 GHz at 0.114 and 0.154 V, as drawn 10.636 and 10.640 GHz at 0.154 and
+0.185 V), at 0.27, 12.95, 4.28, 10.76 and 0.25 s per ns in the order of the
+table, 869 s in all.
+
 The extraction's f0 falls from the schematic's 11.863 GHz to 10.412 GHz per
 finger (capacitance-only), by 1.451 GHz. Written as drawn at pre_layout=1, the
 capacitance-only core differs from the schematic only by its wiring, and it
