@@ -220,8 +220,9 @@ in the kit's RF form (rfmode=1, *dapsize — design plan*, Section 3, Device
 models, rules 3 and 4), with every other device quasi-static (run E, at
 commit 0a76045). The quasi-static runs are `benches/budget_schematic.sp` as committed.
 The RF-form runs are its copy `build/review/rf_varactors/budget_rf_v06.sp`,
-written by `benches/review/rf_varactors.py`, which holds qvco_core with
-rfmode=1 on XMV1 to XMV4 and no other change. Each run is one ngspice
+written by `benches/review/rf_varactors.py`, which holds qvco_core rendered
+with the varactor drawn as the kit's RF cell, rfmode=1 on XMV1 to XMV4 and
+no other change. Each run is one ngspice
 process with one thread in its own folder, prepared as `make budget`
 prepares `build/budget/`:
 

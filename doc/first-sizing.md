@@ -585,9 +585,12 @@ cell, so this is a what-if of the varactor's model and not a figure of the
 drawn cell (*dapsize — design plan*, Section 3, Device models, rules 3
 and 4). Nothing was re-sized.
 
-`benches/review/rf_varactors.py` writes a copy of
-`cells/ilfd_core/ilfd_core.spice` with rfmode=1 on the four varactor lines
-and no other change, into `build/review/rf_varactors/`. The two runs of the
+`benches/review/rf_varactors.py` renders `cells/ilfd_core/ilfd_core.spice`
+from a copy of the sizing whose varactor is drawn as the kit's RF cell
+(`"drawn_as": "rfpmos"`), which writes rfmode=1 on the four varactor lines
+and changes nothing else, into `build/review/rf_varactors/`. The runs were
+made on a copy written by text edit of the same four lines at commit
+0a76045, and the two copies differ only in their first line. The two runs of the
 next table hold the free bench deck `benches/free.sp` as committed, with the
 tt kit corner, VDD 1.2 V, 27 C and the tt spiral parameters that signoff
 supplies to it (*Free and quad benches*, Section 2). Their figures are those
