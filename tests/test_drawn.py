@@ -60,9 +60,10 @@ def test_drawn_devices_are_read_from_their_gates(devices):
 
 
 def test_ilfd_core_holds_the_same_devices_as_qvco_core():
-    core = drawn.netlist_devices(SCHEMATIC)
-    whole = drawn.netlist_devices(ROOT / "cells" / "ilfd_core" / "ilfd_core.spice")
-    assert whole == core
+    # ilfd_core carries qvco_core's subcircuit as rendered, device for device
+    core = SCHEMATIC.read_text()
+    body = core[core.index(".subckt qvco_core"):core.index(".ends qvco_core")]
+    assert body in (ROOT / "cells" / "ilfd_core" / "ilfd_core.spice").read_text()
 
 
 def test_schematic_stays_at_the_kit_default_pre_layout():
@@ -90,8 +91,14 @@ def test_a_device_split_into_two_instances_is_named(devices, tmp_path):
 
 def test_a_device_written_twice_is_named(devices, tmp_path):
     path = edited(tmp_path, SCHEMATIC.read_text(), M1, M1 + "\n" + M1)
-    faults = drawn.compare(drawn.netlist_devices(path), devices)
-    assert faults == ["M1: one drawn device of 40 fingers is written as 2 instances (XM1, XM1)"]
+    with pytest.raises(drawn.DrawnError, match=r"line \d+: element 'XM1' is named twice"):
+        drawn.netlist_devices(path)
+
+
+def test_a_device_without_ng_is_one_finger_and_named(devices, tmp_path):
+    # the kit's default ng is 1
+    path = edited(tmp_path, SCHEMATIC.read_text(), M1, "XM1 IP IM A VSS sg13_lv_nmos w=100u l=0.13u m=1")
+    assert "M1: written with ng=1, drawn with 40 fingers" in drawn.compare(drawn.netlist_devices(path), devices)
 
 
 def test_a_device_split_by_m_is_named(devices, tmp_path):
@@ -117,10 +124,10 @@ def test_a_dropped_device_is_named(devices, tmp_path):
 
 
 @pytest.mark.parametrize("line,words", [
-    ("XM1 IP IM A VSS sg13_lv_nmos w=100u l=0.13u m=1", "XM1 has no ng="),
+    ("XM1 IP IM A VSS sg13_lv_nmos l=0.13u ng=40 m=1", "has no w="),
     ("XM1 IP IM A VSS sg13_lv_nmos w=100u l=0.13u ng=4.5 m=1", "ng=4.5 is not a whole number"),
     ("XM1 IP IM A VSS sg13_lv_nmos w=1x0u l=0.13u ng=40 m=1", "'1x0u' is not a number"),
-], ids=["no_ng", "fractional_ng", "garbled_w"])
+], ids=["no_w", "fractional_ng", "garbled_w"])
 def test_garbled_netlist_fails_naming_file_and_line(tmp_path, line, words):
     path = edited(tmp_path, SCHEMATIC.read_text(), M1, line)
     with pytest.raises(drawn.DrawnError) as err:
@@ -129,7 +136,7 @@ def test_garbled_netlist_fails_naming_file_and_line(tmp_path, line, words):
 
 
 def test_missing_inputs_fail_naming_the_file(tmp_path):
-    with pytest.raises(drawn.DrawnError, match="no such netlist"):
+    with pytest.raises(drawn.DrawnError, match=r"none\.spice: no netlist \(run make netlist\)"):
         drawn.netlist_devices(tmp_path / "none.spice")
     with pytest.raises(drawn.DrawnError, match="no such GDS"):
         drawn.layout_devices(tmp_path / "none.gds", "qvco_core")

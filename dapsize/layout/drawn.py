@@ -14,10 +14,10 @@ the channel makes the device a PMOS.
 
 from __future__ import annotations
 
-import math
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..spice import spice_number
 from .export import NAME_PROPERTY
 from .tech import load
 
@@ -106,42 +106,24 @@ def layout_devices(gds: Path, cell: str, kit: str = "sg13g2") -> dict[str, Mos]:
 # Netlist
 # ----------------------------------------------------------------------
 
-def _number(text: str, where: str) -> float:
-    from ..spice import spice_number
+def netlist_devices(path: Path) -> dict[str, Mos]:
+    """The MOS instances of a rendered cell netlist, by instance name.
+
+    The netlist is read by dapsize.rfpath's reader, which counts an instance
+    as ng x m fingers of w x m; w and ng are taken back from m here, so that
+    a device split by m is seen as such.
+    """
+    from ..rfpath import RfPathError, read
 
     try:
-        value = spice_number(text)
-    except ValueError:
-        raise DrawnError(f"{where}: '{text}' is not a number") from None
-    if not math.isfinite(value) or value <= 0:
-        raise DrawnError(f"{where}: '{text}' is not a positive number")
-    return value
-
-
-def netlist_devices(path: Path) -> dict[str, list[Mos]]:
-    """The MOS instances of a rendered cell netlist, by instance name (a name written twice keeps both)."""
-    path = Path(path)
-    if not path.is_file():
-        raise DrawnError(f"{path}: no such netlist (run make netlist)")
-    out: dict[str, list[Mos]] = {}
-    for number, raw in enumerate(path.read_text().splitlines(), 1):
-        words = raw.split()
-        if not words or not words[0].upper().startswith("X"):
-            continue
-        model = next((w for w in words if "=" not in w and w in (NMOS, PMOS)), None)
-        if model is None:
-            continue
-        where = f"{path} line {number}"
-        params = dict(w.lower().split("=", 1) for w in words if "=" in w)
-        for key in ("w", "l", "ng"):
-            if key not in params:
-                raise DrawnError(f"{where}: {words[0]} has no {key}=")
-        ng = _number(params["ng"], where)
-        if ng != int(ng):
-            raise DrawnError(f"{where}: {words[0]} ng={params['ng']} is not a whole number")
-        dev = Mos(words[0], model, _number(params["w"], where) * 1e6, _number(params["l"], where) * 1e6,
-                  int(ng), _number(params.get("m", "1"), where))
-        out.setdefault(_key(words[0]), []).append(dev)
+        cell = read(Path(path), rc=False, make="make netlist")
+    except RfPathError as err:
+        raise DrawnError(str(err)) from None
+    out: dict[str, Mos] = {}
+    for f in cell.devices:
+        if f.model in (NMOS, PMOS):
+            m = spice_number(dict(f.params).get("m", "1"))
+            out[_key(f.name)] = Mos(f.name, f.model, f.w_um / m, f.l_um, round(f.count / m), m)
     return out
 
 
@@ -149,22 +131,17 @@ def netlist_devices(path: Path) -> dict[str, list[Mos]]:
 # Comparison
 # ----------------------------------------------------------------------
 
-def compare(netlist: dict[str, list[Mos]], drawn: dict[str, Mos]) -> list[str]:
+def compare(netlist: dict[str, Mos], drawn: dict[str, Mos]) -> list[str]:
     """Every way the netlist departs from one instance per drawn device with its ng, w and L."""
     faults = []
     for key in sorted(set(netlist) | set(drawn)):
-        written, dev = netlist.get(key, []), drawn.get(key)
+        w, dev = netlist.get(key), drawn.get(key)
         if dev is None:
-            faults.append(f"{written[0].name}: in the netlist, not drawn")
+            faults.append(f"{w.name}: in the netlist, not drawn")
             continue
-        if not written:
+        if w is None:
             faults.append(f"{dev.name}: drawn, not in the netlist")
             continue
-        if len(written) > 1:
-            faults.append(f"{dev.name}: one drawn device of {dev.ng} fingers is written as {len(written)} "
-                          f"instances ({', '.join(w.name for w in written)})")
-            continue
-        w = written[0]
         if w.m != 1:
             faults.append(f"{dev.name}: written with m={w.m:g}, drawn as one device")
         if w.model != dev.model:
