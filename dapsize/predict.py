@@ -350,9 +350,9 @@ def var_pick(d: Design, process: str, tables: Path | None, how: str = "worse") -
     """The varactor's models at one corner.
 
     A varactor drawn as the kit's RF cell takes the RF form alone. Otherwise
-    the worse of the two models: C from the one whose C moves less from
-    VTUNE 0 to 1.2 V (the narrower tuning range), and at each VTUNE the
-    lower Q of the two. how names one model instead of the worse.
+    the worse of the two models: C from the one whose C moves less over
+    VTUNE (the narrower tuning range, dapsize.varactor.worse_c_model), and
+    at each VTUNE the lower Q of the two. how names one model instead of the worse.
     """
     if how not in VAR_MODELS:
         raise PredictError(f"varactor model '{how}' is not one of {', '.join(VAR_MODELS)}")
@@ -360,10 +360,10 @@ def var_pick(d: Design, process: str, tables: Path | None, how: str = "worse") -
         return VarPick("rf", ("rf",))
     if how != "worse":
         return VarPick(how, (how,))
-    ends = (VTUNES_V[0], VTUNES_V[-1])
-    span = {m: abs(_var(d, process, ends[1], tables, m).c_f - _var(d, process, ends[0], tables, m).c_f)
-            for m in varactor.MODEL_NAMES}
-    return VarPick(min(varactor.MODEL_NAMES, key=lambda m: (span[m], m)), tuple(varactor.MODEL_NAMES))
+    g = d.varactor
+    c_model = varactor.worse_c_model(process, g["l_um"], g["w_um"], tables, form=VAR_FORM,
+                                     finger_um=g["w_um"] / g["ng"])
+    return VarPick(c_model, tuple(varactor.MODEL_NAMES))
 
 
 def var_at(d: Design, process: str, vtune: float, tables: Path | None, pick: VarPick) -> tuple[varactor.Varactor, str]:

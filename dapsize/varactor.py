@@ -776,6 +776,17 @@ def lookup(corner: str, l_um: float, vtune_v: float, w_um: float, tables: Path |
     return table(corner, tables, form, model).device(l_um, vtune_v, w_um, finger_um)
 
 
+def worse_c_model(corner: str, l_um: float, w_um: float, tables: Path | str | None = None, *,
+                  form: str = "direct", finger_um: float = FINGER_UM) -> str:
+    """The model whose C moves less over the VTUNE grid, the narrower tuning range of the two."""
+    grid_v = [float(v) for v in grid(VTUNE_MV)]
+    span = {}
+    for model in MODEL_NAMES:
+        c = [lookup(corner, l_um, v, w_um, tables, form=form, model=model, finger_um=finger_um).c_f for v in grid_v]
+        span[model] = max(c) - min(c)
+    return min(MODEL_NAMES, key=lambda m: (span[m], m))
+
+
 # ----------------------------------------------------------------------
 # Study
 # ----------------------------------------------------------------------
@@ -852,8 +863,7 @@ def tank_floor(corner: str, form: str, l_um: float, finger_um: float = STUDY_FIN
     grid_v = table(corner, tables, form, "qs")._vtune
     points = {m: [table(corner, tables, form, m).device(l_um, v, w_um, finger_um) for v in grid_v]
               for m in MODEL_NAMES}
-    span = {m: max(p.c_f for p in points[m]) - min(p.c_f for p in points[m]) for m in MODEL_NAMES}
-    c_model = min(MODEL_NAMES, key=lambda m: (span[m], m))
+    c_model = worse_c_model(corner, l_um, w_um, tables, form=form, finger_um=finger_um)
     c = [p.c_f for p in points[c_model]]
     q = [min(points[m][k].q for m in MODEL_NAMES) for k in range(len(grid_v))]
     worst = min(range(len(q)), key=q.__getitem__)

@@ -11,6 +11,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from dapsize import cli, gmid, predict, varactor
@@ -627,7 +628,10 @@ NARROW = {0.0: (30.0, 3.0), 0.6: (32.0, 2.5), 1.2: (35.0, 2.0)}
 
 def _fake_varactor(monkeypatch, models):
     def lookup(corner, l_um, vtune_v, w_um, tables=None, *, form="direct", model="qs", finger_um=2.0):
-        c_ff, q = models[model][round(vtune_v, 3)]
+        # straight lines between the three points, for the pick's sweep over the VTUNE grid
+        points = sorted(models[model].items())
+        c_ff = float(np.interp(vtune_v, [v for v, _ in points], [c for _, (c, _) in points]))
+        q = float(np.interp(vtune_v, [v for v, _ in points], [q for _, (_, q) in points]))
         return varactor.Varactor(c_ff * 1e-15, 2 * math.pi * varactor.FREQ_HZ * c_ff * 1e-15 / q, q)
     monkeypatch.setattr(varactor, "lookup", lookup)
 

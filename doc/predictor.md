@@ -187,8 +187,9 @@ varactor at 11 GHz, and its RF form (rfmode=1) is the model of the kit's RF
 MOS cells (*Varactor tables*). The predictor therefore takes, at each
 corner, the worse of the two (dapsize.predict.var_pick and var_at):
 
-- C at every VTUNE from the model whose C moves less from VTUNE 0 to 1.2 V,
-  the narrower tuning range;
+- C at every VTUNE from the model whose C moves less over the VTUNE grid
+  from 0 to 1.2 V, the narrower tuning range (the rule of *Varactor
+  tables*, Section 5.3, dapsize.varactor.worse_c_model);
 - Q at each VTUNE, the lower of the two models' Q, and G = w C / Q at the
   table's frequency.
 
