@@ -250,7 +250,8 @@ iq_imbalance_mc (2 deg, 0.5 dB) are therefore at risk for this sizing.
 ### 4.2 Worse of the two varactor models
 
 `make predict` prints the figures under the worse of the two models
-(Section 2.7). For the first hand sizing the RF form is the worse at every
+(Section 2.7). The next table was printed by it at commit 7f4f438, and
+the same at commit 0f4a8f2. For the first hand sizing the RF form is the worse at every
 corner and VTUNE, both in C and in Q. Its varactor (L 0.5 um, direct form)
 keeps about 30 fF of its quasi-static 163 fF at VTUNE 0 at a Q of 2 to 3,
 and its C rises with VTUNE (*Varactor tables*). The next table gives the
