@@ -11,8 +11,8 @@ Review table of dapsize
 
 This table holds every finding of *Design review of the dapsize plan* (its
 first round, DR-1 to DR-12, and its second round, TR-1 to TR-5), the five
-cases of the second review of the plan, the three findings of the review
-of the drawn core and the lock judgement (RR-1 to RR-3), and the findings
+cases of the second review of the plan, the four findings of the review
+of the drawn core and the lock judgement (RR-1 to RR-4), and the findings
 on the kit's MOS model (RP-11 and DM-1 to DM-5). Findings RP-1 to RP-10 of
 the review after the benches and the RF-path repair enter the table with
 the steps that cover them. Until then RP-4, RP-5 and RP-9 stand in the open
@@ -443,11 +443,11 @@ findings and their state are listed below.
        with step 6, rows ``scope:model:spiral_field``,
        ``ilfd:spec:lock_low_edge`` and ``ilfd:spec:lock_high_edge``.
 
-5. Drawn core and lock judgement (RR-1 to RR-3)
+5. Drawn core and lock judgement (RR-1 to RR-4)
 ===============================================
 
-A probe of signoff's rc extraction of the drawn core, and of the transient
-lock runs of the first hand sizing, found the three cases below.
+Probes of signoff's rc extraction of the drawn core, and of the transient
+lock runs of the first hand sizing, found the four cases below.
 
 .. list-table::
    :header-rows: 1
@@ -501,6 +501,13 @@ lock runs of the first hand sizing, found the three cases below.
        swing fall on either side, and a missing swing fails. The series
        form's tt edges of *Predictor*, Section 5.2, stand under the
        condition (``lock_fit.py --forms 1 --steps 10``, no run refused).
+   * - RR-4
+     - Extracted, the drawn core stops at ss, at tt with VTUNE 0 and on slow
+       passives, and misses the band.
+     - high
+     - Stated in the open items; the re-sizing of step 6 must mend it.
+     - Rows ``ilfd:spec:startup_swing``, ``ilfd:spec:lock_high_edge``,
+       ``scope:proof:crossings``.
 
 6. Device models (RP-11, DM-1 to DM-5)
 ======================================

@@ -176,9 +176,13 @@ between about 12.01 and 12.23 GHz in 2 ns steps (read from the run's records
 in 2 ns windows), and the phase error moves
 by 55 deg (designed start) and 40 deg (other start) over the late window.
 This is the loss of quadrature that the review table's run `quad_start_ff`
-showed at 60 ns. At tt the other start at VTUNE 1.2 V returns to the
-designed sequence with a decaying ringing of the phase error, which spreads
-0.44 deg over the late window at 30 ns.
+showed at 60 ns. At ff the schematic does not hold quadrature from a static
+designed start at VTUNE 0.6 V either: in a 150 ns run of the free bench's
+circuit with VTUNE held at 0.6 V (commit bf0ec4c), the I-Q phase in 5 ns
+windows keeps swinging between 84 and 96 deg to the end. At tt the other
+start at VTUNE 1.2 V returns to the designed sequence with a decaying
+ringing of the phase error, which spreads 0.44 deg over the late window at
+30 ns.
 
 The quad bench's results are listed in the next table.
 

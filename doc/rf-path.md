@@ -17,13 +17,16 @@ layout's equivalent parallel loss at each output rises from 63 to 81 ohm to
 10; runs R0 and R1, Section 4).
 
 On signoff's rc extraction the core now oscillates at tt and VTUNE 0.6 V, at
-10.400 GHz with a peak differential swing of 0.114 V. With every resistance
-shorted the same extraction gives 10.412 GHz and 0.154 V (*Simulation
-budget*, run D), so the rc swing is 26 % below the capacitance-only one, not
-within the 10 % the repair aims at (Section 6). The wiring capacitance per
-output rose from 52 to 111 fF in the differential mode (runs R0 and R1), which
-lowers the capacitance-only f0 from 10.96 GHz (step 0 of Section 6) to
-10.41 GHz.
+10.400 GHz with a peak differential swing of 0.114 V. In `ilfd_core`'s tank
+and series match it does not oscillate at ss with VTUNE 0, 0.6 or 1.2 V, nor
+at tt with VTUNE 0, and written as drawn (Section 8) it does not oscillate at
+tt or at ss with VTUNE 0 (40 ns runs at commit bf0ec4c). At tt and VTUNE
+0.6 V, signoff's extraction with every resistance shorted gives 10.412 GHz
+and 0.154 V (*Simulation budget*, run D), so the rc swing is 26 % below the
+capacitance-only one, not within the 10 % the repair aims at (Section 6).
+The wiring capacitance per output rose from 52 to 111 fF in the differential
+mode (runs R0 and R1), which lowers the capacitance-only f0 from 10.96 GHz
+(step 0 of Section 6) to 10.41 GHz.
 
 ## 2. Layout
 
